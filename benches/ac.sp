@@ -13,8 +13,9 @@ Vcm    vcm    0      {vcm_level}
 * and temperature move ibias as the real block will. 2 uA at typical, 27 C.
 Iref   0      rref   10u
 XRref  rref   0      vss    rppd w=2u l=20u
-.param r_typical = 2.6718e3
+.param r_typical = 2.6195e3
 Bbias  vdd    ibias  I = 2u * ((temper + 273.15) / 300.15) * r_typical * 10u / max(v(rref), 1m)
+.nodeset v(ibias)=0.3
 
 * -----------------------------------------------------------------------------
 * OTA, open loop, 100 fF per output

@@ -1,0 +1,48 @@
+# -----------------------------------------------------------------------------
+# Makefile      build every layout and netlist, run the tests
+# -----------------------------------------------------------------------------
+
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+BUILD  := build
+
+OTA_VIEWS := $(BUILD)/netlist/ota.spice $(BUILD)/gds/ota.gds
+
+.PHONY: all gallery ota test lock clean missing-guard-ring
+
+all: gallery ota
+
+# -----------------------------------------------------------------------------
+# Primitive gallery
+# -----------------------------------------------------------------------------
+gallery:
+	$(PYTHON) -m pohl.gallery build
+
+# -----------------------------------------------------------------------------
+# OTA
+# -----------------------------------------------------------------------------
+ota: $(OTA_VIEWS)
+
+$(BUILD)/netlist/ota.spice: blocks/ota/ota.spice blocks/ota/sizes.toml pohl/render.py
+	$(PYTHON) -m pohl.render blocks/ota/ota.spice blocks/ota/sizes.toml $@
+
+$(BUILD)/gds/ota.gds: blocks/ota/layout.py blocks/ota/sizes.toml $(wildcard pohl/*.py)
+	$(PYTHON) blocks/ota/layout.py blocks/ota/sizes.toml $@
+
+# -----------------------------------------------------------------------------
+# Tests and housekeeping
+# -----------------------------------------------------------------------------
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# The locked specification is copied in by hand; CI compares it through signoff.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf $(BUILD)
+
+# -----------------------------------------------------------------------------
+# Planted faults, run by signoff in a copy of the project
+# -----------------------------------------------------------------------------
+missing-guard-ring:
+	$(PYTHON) tests/faults/missing_guard_ring.py $(BUILD)/gds/ota.gds

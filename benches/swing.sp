@@ -1,0 +1,39 @@
+* swing: OTA differential output range at half the peak gain
+
+* -----------------------------------------------------------------------------
+* Supplies and bias
+* -----------------------------------------------------------------------------
+.param vcm_level = 0.6
+Vdd    vdd    0      {vdd}
+Vss    vss    0      0
+Vcm    vcm    0      {vcm_level}
+
+* The ideal ibias stands in for the constant-gm bias block, as in the ac bench.
+Iref   0      rref   10u
+XRref  rref   0      vss    rppd w=2u l=20u
+.param r_typical = 2.6195e3
+Bbias  vdd    ibias  I = 2u * ((temper + 273.15) / 300.15) * r_typical * 10u / max(v(rref), 1m)
+.nodeset v(ibias)=0.3
+
+* -----------------------------------------------------------------------------
+* OTA, open loop, differential input sweep
+* -----------------------------------------------------------------------------
+Vid    vid    0      0
+Einp   inp    vcm    vid    0    0.5
+Einn   inn    vcm    vid    0    -0.5
+Xdut   inp inn outp outn outp outn vcm ibias vdd vss ota
+Clp    outp   0      100f
+Cln    outn   0      100f
+
+.control
+dc Vid -20m 20m 0.02m
+let vod  = v(outp) - v(outn)
+let gain = deriv(vod)
+let peak = maximum(gain)
+let half = peak / 2
+meas dc vod_low  find vod when gain=half rise=last to=0
+meas dc vod_high find vod when gain=half fall=1 from=0
+let swing_v = min(-vod_low, vod_high) / 2
+echo "swing_v = $&swing_v"
+.endc
+.end

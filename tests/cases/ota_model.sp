@@ -1,0 +1,19 @@
+* ota_model.sp: behavioural OTA with a known gain, poles and output current
+* -----------------------------------------------------------------------------
+* Stands in for the OTA in the bench tests only. Each output gets a current
+* gm_side * v(x), limited by tanh to iup when it rises and idown when it falls,
+* into ro and the bench's load. Node x carries the second pole at p2.
+* -----------------------------------------------------------------------------
+.subckt ota inp inn outp outn sense_p sense_n vcm ibias vdd vss
++ gm_side=0.5m ro=200k iup=1 idown=1 p2=1e9
+Gx     0      x      inp    inn    1
+Rx     x      0      1
+Cx     x      0      {1 / (6.283185307 * p2)}
+Bp     vcm    outp   I = v(x) > 0 ? iup * tanh(gm_side * v(x) / iup) : idown * tanh(gm_side * v(x) / idown)
+Bn     vcm    outn   I = v(x) > 0 ? -idown * tanh(gm_side * v(x) / idown) : -iup * tanh(gm_side * v(x) / iup)
+Rop    outp   vcm    {ro}
+Ron    outn   vcm    {ro}
+Rsp    sense_p vss   1G
+Rsn    sense_n vss   1G
+Rbias  ibias  vss    100k
+.ends ota

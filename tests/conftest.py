@@ -1,0 +1,68 @@
+# -----------------------------------------------------------------------------
+# conftest.py      shared fixtures of the library tests
+# -----------------------------------------------------------------------------
+
+import json
+import re
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from pohl.tech import KIT, LAYER_FILE, RULE_FILE, default_tech
+
+CASES = Path(__file__).parent / "cases"
+DEVICE = re.compile(r"^XM(\d+) (\S+) (\S+) (\S+) (\S+) (\S+) w=([\d.]+)u l=([\d.]+)u ng=1$")
+
+
+@pytest.fixture
+def tech():
+    return default_tech()
+
+
+@pytest.fixture
+def layout(tech):
+    layout = db.Layout()
+    layout.dbu = tech.dbu
+    return layout
+
+
+@pytest.fixture
+def kit_copy(tmp_path, tech):
+    """A kit root in tmp_path holding copies of the two files that Tech reads."""
+    root = tmp_path / "pdk"
+    for name in (LAYER_FILE, RULE_FILE):
+        target = root / KIT / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(tech.kit / name, target)
+    return root
+
+
+def edit_rules(root, **changes):
+    """Change techParams entries of a copied kit."""
+    path = root / KIT / RULE_FILE
+    data = json.loads(path.read_text())
+    data["techParams"].update(changes)
+    path.write_text(json.dumps(data))
+
+
+def devices(primitive):
+    """Device lines as (drain, gate, source, bulk, model, w, l) tuples, in finger order."""
+    parsed = []
+    for line in primitive.devices:
+        match = DEVICE.match(line)
+        assert match, f"device line not understood: {line}"
+        drain, gate, source, bulk, model, w, l = match.groups()[1:]
+        parsed.append((drain, gate, source, bulk, model, float(w), float(l)))
+    return parsed
+
+
+def region(cell, tech, name):
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(tech.layer(name))))
+
+
+def covered(cell, tech, name, box):
+    """Whether a DBox lies wholly on the named layer of the cell, subcells included."""
+    shape = db.Region(box.to_itype(cell.layout().dbu))
+    return (shape - region(cell, tech, name)).is_empty()

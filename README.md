@@ -1,0 +1,56 @@
+# POHL
+
+POHL (Primitives On IHP Layout) is a Python library that draws analog layout
+primitives for the IHP SG13G2 process with `klayout.db`. Each primitive writes
+its layout cell and its SPICE subcircuit in the same call: MOS rows with shared
+diffusion and dummy fingers, common-centroid current mirrors, differential
+pairs and guard rings. Layer numbers and rule values are read at run time from
+the kit's own files under `$PDK_ROOT`.
+
+The first release applies the library to the RC integrator of a fourth-order
+continuous-time delta-sigma modulator for portable ultrasound. Its first block
+is `ota`, a symmetrical OTA with cascodes, common-mode feedback and 5:1 output
+mirrors, in `blocks/ota/`.
+
+## 1 Set-up
+
+Two commands do all of the set-up on a fresh machine, from the project's root:
+
+    make          # builds every layout and netlist from source into build/
+    make test     # builds, then runs the unit tests (pytest)
+
+`make` needs a Python 3.11 or newer with `klayout` and `numpy`, given as
+`PYTHON=...` or through `$PYTHON_EXE`. `make test` also needs `pytest`.
+`pip install -e '.[test]'` installs the package and both.
+
+## 2 Tools
+
+The project needs the tools below on `PATH`.
+
+| Tool | Used for |
+|---|---|
+| `signoff` | sign-off: DRC, LVS, extraction, the benches over corners, the planted faults |
+| `ngspice` | the benches in `benches/`, with the kit's OSDI models |
+| `magic`, `netgen`, `klayout` | run by `signoff` |
+| `make`, `patch` | the build and the planted faults |
+
+Sign-off is `signoff run signoff/integrator.toml`, which judges what `make`
+has built. Only a run whose last line is `SIGNOFF PASS` is signed off. Items
+that are not met yet are listed in `signoff/pending` with their reasons.
+
+`.ci/run` installs what it needs, runs `make test`, prints `signoff/pending`,
+runs `signoff run signoff/integrator.toml` and fails when sign-off fails. It
+prints the time of each stage.
+
+## 3 Layout of the repository
+
+The folders are listed below.
+
+| Path | Contents |
+|---|---|
+| `pohl/` | the library: kit rules, primitives, routing helpers, gallery, renderer |
+| `blocks/ota/` | OTA topology (SPICE), `sizes.toml` and layout generator |
+| `benches/` | ngspice benches (`ac`, `slew`, `swing`, `ac_loaded`) |
+| `signoff/` | sign-off configuration, the locked limits, the pending list |
+| `tests/` | pytest tests, own inputs in `cases/`, planted faults in `faults/` |
+| `doc/` | OTA datasheet and the design review table |
