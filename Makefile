@@ -7,7 +7,7 @@ BUILD  := build
 
 OTA_VIEWS := $(BUILD)/netlist/ota.spice $(BUILD)/gds/ota.gds
 
-.PHONY: all gallery ota test lock clean missing-guard-ring
+.PHONY: all gallery ota test lock clean missing-guard-ring doc
 
 all: gallery ota
 
@@ -46,3 +46,9 @@ clean:
 # -----------------------------------------------------------------------------
 missing-guard-ring:
 	$(PYTHON) tests/faults/missing_guard_ring.py $(BUILD)/gds/ota.gds
+
+# -----------------------------------------------------------------------------
+# Datasheet tables and layout picture, from the last sign-off run
+# -----------------------------------------------------------------------------
+doc:
+	$(PYTHON) doc/figures.py

@@ -5,6 +5,8 @@
 * -----------------------------------------------------------------------------
 .param vcm_level = 0.6
 Vdd    vdd    0      {vdd}
+* The ideal bias draws from its own source, so idd_ua is the OTA's alone.
+Vbs    vbs    0      {vdd}
 Vss    vss    0      0
 Vcm    vcm    0      {vcm_level}
 
@@ -14,7 +16,7 @@ Vcm    vcm    0      {vcm_level}
 Iref   0      rref   10u
 XRref  rref   0      vss    rppd w=2u l=20u
 .param r_typical = 2.6195e3
-Bbias  vdd    ibias  I = 2u * ((temper + 273.15) / 300.15) * r_typical * 10u / max(v(rref), 1m)
+Bbias  vbs    ibias  I = 2u * ((temper + 273.15) / 300.15) * r_typical * 10u / max(v(rref), 1m)
 .nodeset v(ibias)=0.3
 
 * -----------------------------------------------------------------------------
@@ -28,6 +30,8 @@ Cln    outn   0      100f
 
 .control
 op
+let idd_ua = -i(Vdd) * 1e6
+echo "idd_ua = $&idd_ua"
 ac dec 50 1k 100G
 let ad  = v(outp) - v(outn)
 let mag = db(ad)

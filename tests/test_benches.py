@@ -82,6 +82,11 @@ def test_ac_matches_hand_calculation(tmp_path, gm_side, ro, p2):
     assert figures["pm_deg"][0] == pytest.approx(margin, abs=1.0)
 
 
+def test_ac_supply_current_is_the_ota_alone(tmp_path):
+    figures = run_bench("ac.sp", tmp_path, rsupply=12e3)
+    assert figures["idd_ua"][0] == pytest.approx(1.2 / 12e3 * 1e6, rel=0.01)
+
+
 def test_ac_loaded_takes_the_resistor_into_account(tmp_path):
     figures = run_bench("ac_loaded.sp", tmp_path, gm_side=0.5e-3, ro=200e3)
     parallel = 200e3 * 50e3 / 250e3

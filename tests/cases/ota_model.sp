@@ -5,7 +5,7 @@
 * into ro and the bench's load. Node x carries the second pole at p2.
 * -----------------------------------------------------------------------------
 .subckt ota inp inn outp outn sense_p sense_n vcm ibias vdd vss
-+ gm_side=0.5m ro=200k iup=1 idown=1 p2=1e9
++ gm_side=0.5m ro=200k iup=1 idown=1 p2=1e9 rsupply=1e12
 Gx     0      x      inp    inn    1
 Rx     x      0      1
 Cx     x      0      {1 / (6.283185307 * p2)}
@@ -16,4 +16,5 @@ Ron    outn   vcm    {ro}
 Rsp    sense_p vss   1G
 Rsn    sense_n vss   1G
 Rbias  ibias  vss    100k
+Rdd    vdd    vss    {rsupply}
 .ends ota

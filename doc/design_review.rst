@@ -1,0 +1,182 @@
+===============================
+POHL RC Integrator Design Review
+===============================
+
+1 Scope
+=======
+
+This table follows every finding of the design review of the architecture,
+and of a second review of the plan, through to the fix and to the test or run
+that covers it. A finding whose part belongs to a later release step says so,
+and its row stays open in the pending list of the sign-off configuration.
+Figures name the run that produced them.
+
+2 Findings of the Architecture Review
+=====================================
+
+The fifteen findings of the architecture review are listed below with their
+state in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - OTA offset enters the RC slope; the calibration hides it.
+     - serious
+     - RC from a positive and a negative step in one run.
+     - Later step (``trim`` bench, offset-injection test); pending.
+   * - 2
+     - Corners reach only codes 0, 3 and 7, so a swapped table passes.
+     - serious
+     - ``ladder`` bench over all eight codes, row ``rc_trim_range``.
+     - Later step (``ladder``, fault ``wrong_trim_table``); pending.
+   * - 3
+     - The integrator loop crosses higher than the ``ac`` bench; a reset
+       across the capacitor can oscillate.
+     - serious
+     - Row ``loop_phase_margin``; reset shorts outputs and summing nodes.
+     - Later step (``loopgain``); pending.
+   * - 4
+     - Trim switches stay off at ss, -40 C and low supply.
+     - serious
+     - Corner ``cold``; at most 5 kohm.
+     - The ``cold`` corner is run on every OTA row now; the switch rows
+       come with ``trimcap``; pending.
+   * - 5
+     - Supply current peaks at the hot, low-resistance corner.
+     - serious
+     - Corner ``hot``, typical budget of 100 uA.
+     - ``ac`` bench supply current: 91 uA typical, 148 uA at ``hot``
+       (schematic, ideal bias). ``supply_current`` comes with ``bias``.
+   * - 6
+     - A bias that never starts still signs off.
+     - serious
+     - ``supply`` bench from two ramps, 40 uA floor, fault
+       ``dead_startup``.
+     - Later step; pending.
+   * - 7
+     - No trim range left at the slow end.
+     - moderate
+     - Ladder from the extracted integrator.
+     - Later step; pending.
+   * - 8
+     - Unity gain has little margin at ``slow``.
+     - moderate
+     - Size for the mirror node's real capacitance; keep the diode to
+       mirror route short.
+     - ``unity_gain`` on the extracted ``ota``. Missed: 433 MHz at
+       ``cold``, 448 MHz at ``slow``; see the OTA datasheet, section 5.
+   * - 9
+     - The PMOS output stack has little headroom at ``slow``.
+     - moderate
+     - Cascode bias from replicas; steps sized to the measured swing.
+     - ``dc_gain`` met at every corner (41.5 dB at ``heavy``); the
+       ``slew`` step is the measured swing; project row ``output_swing``.
+   * - 10
+     - The slew estimate was single-ended while the row said
+       differential.
+     - minor
+     - Single-ended rows for each edge.
+     - ``slew`` bench prints both outputs for each edge.
+   * - 11
+     - No corner put slow devices under the largest bias.
+     - serious
+     - Corner ``heavy``.
+     - Every OTA row runs at ``heavy``.
+   * - 12
+     - Nothing judged the 5 kohm switch limit.
+     - serious
+     - Row ``switch_resistance``.
+     - Later step (``switch`` bench); pending.
+   * - 13
+     - Nothing judged the CMFB loop.
+     - serious
+     - Ports ``sense_p`` and ``sense_n``; ``loopgain`` breaks the
+       common-mode loop.
+     - The ports exist on ``ota``; the bench is a later step; pending.
+   * - 14
+     - CI ran past 60 minutes.
+     - serious
+     - One transient for each corner; stage times in the CI log.
+     - ``.ci/run`` prints the time of each stage.
+   * - 15
+     - The budget left out what the loop margin needs.
+     - moderate
+     - Budget with little margin; sizing trades capacitance, swing and
+       current.
+     - ``supply_current`` and the sizing report, later steps; pending.
+
+3 Cases of the Second Review
+============================
+
+Each case of the second review was checked with the shortest simulation that
+shows it, and its state is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - Case
+     - Run
+     - Result
+     - State
+   * - 1
+     - ``loaded`` bench: the ``ac`` set-up with 50 kohm from each output to
+       ``vcm``, extracted ``ota``, six corners.
+     - 24.6 dB at ``slow`` to 27.1 dB at ``hot`` against 41.5 dB to
+       46.5 dB unloaded. The case holds.
+     - Still open. Stretch row ``loaded_gain`` is printed by every run.
+       Meeting 40 dB into 50 kohm needs about four times the output
+       transconductance, beyond the current limit, or input resistors of
+       several hundred kohm. The choice is made with the integrator, whose
+       benches must load the outputs with the resistors that they drive.
+   * - 2
+     - ``swing`` bench, extracted ``ota``, six corners.
+     - 0.164 V at ``hot`` to 0.250 V at ``fast``. The case holds for the
+       plan: no row held the swing.
+     - Partly fixed. Project row ``output_swing`` (at least 0.15 V per
+       side) now gates sign-off, and the sizing explored in this release
+       was judged on it. Clipping in the behavioural loop and the least
+       swing that the modulator needs come with the loop; pending.
+   * - 3
+     - DC operating point of a kit ``rppd`` (w = 2 um, l = 20 um) at
+       -40 C, 27 C and 85 C, typical corner.
+     - 0.991 and 1.010 of the 27 C value, 1.9 % over the range. The case
+       holds.
+     - Not built yet. Recalibration after a move of more than 20 K, and a
+       bench that holds a code over that move, are in the pending rows of
+       the calibration and ``rc_trim``.
+   * - 4
+     - None; the bias block does not exist.
+     - Not simulated.
+     - Not built yet. A start-up path that works at constant VDD, and a
+       bench that starts from the forced zero-current state with VDD
+       settled, are in the pending row of ``bias``.
+
+4 Findings of This Release
+==========================
+
+Three faults were found while the OTA was brought through sign-off.
+
+On the ``slew`` bench at ``cold``, the extracted OTA latched with both outputs
+at ``vss`` once its outputs and summing nodes were released from ``vcm``. The
+outputs fall toward their own common mode of about 0.5 V, the feedback
+capacitors pull the summing nodes down with them, and the tail, which has only
+0.12 V of headroom at ``cold``, loses its current. The bench now clamps only the
+summing nodes. The same path exists in the integrator when its reset opens, so
+that release must be run at ``cold``; the row is pending with ``integrator``.
+
+The dummies of every primitive first had their gates on the supply. Sign-off
+LVS drops a dummy only when drain, gate and source share one net, so the OTA
+draws its dummies with the gate tied to their own diffusion.
+
+The first layout put 20 fF of wiring on each mirror node, which left 349 MHz
+and 31 deg. Trimming each track to its net's columns, tying dummy gates
+locally and joining a net's tracks with one Metal3 jumper brought the wiring
+to 7.7 fF. The OTA datasheet, section 5, gives the attempts.
