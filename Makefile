@@ -7,7 +7,7 @@ BUILD  := build
 
 OTA_VIEWS := $(BUILD)/netlist/ota.spice $(BUILD)/gds/ota.gds
 
-.PHONY: all gallery ota test lock clean missing-guard-ring doc
+.PHONY: all gallery ota test clean missing-guard-ring doc
 
 all: gallery ota
 
@@ -33,10 +33,6 @@ $(BUILD)/gds/ota.gds: blocks/ota/layout.py blocks/ota/sizes.toml $(wildcard pohl
 # -----------------------------------------------------------------------------
 test: all
 	$(PYTHON) -m pytest -q tests
-
-# The locked specification is copied in by hand; CI compares it through signoff.
-lock:
-	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:
 	rm -rf $(BUILD)

@@ -9,7 +9,8 @@ This table follows every finding of the design review of the architecture,
 and of a second review of the plan, through to the fix and to the test or run
 that covers it. A finding whose part belongs to a later release step says so,
 and its row stays open in the pending list of the sign-off configuration.
-Figures name the run that produced them.
+Figures are from the sign-off run named in the OTA datasheet, section 4, on
+the extracted ``ota``, unless a row names another run.
 
 2 Findings of the Architecture Review
 =====================================
@@ -52,8 +53,8 @@ state in this release.
      - Supply current peaks at the hot, low-resistance corner.
      - serious
      - Corner ``hot``, typical budget of 100 uA.
-     - ``ac`` bench supply current: 91 uA typical, 148 uA at ``hot``
-       (schematic, ideal bias). ``supply_current`` comes with ``bias``.
+     - ``ac.idd_ua`` of the OTA alone: 89 uA typical, 145 uA at ``hot``.
+       ``supply_current`` comes with ``bias``; pending.
    * - 6
      - A bias that never starts still signs off.
      - serious
@@ -145,9 +146,10 @@ shows it, and its state is given below.
        was judged on it. Clipping in the behavioural loop and the least
        swing that the modulator needs come with the loop; pending.
    * - 3
-     - DC operating point of a kit ``rppd`` (w = 2 um, l = 20 um) at
-       -40 C, 27 C and 85 C, typical corner.
-     - 0.991 and 1.010 of the 27 C value, 1.9 % over the range. The case
+     - ``op`` bench: the bias ``rppd`` (w = 2 um, l = 20 um) at -40 C and
+       85 C against 27 C, every resistor corner.
+     - 0.991 and 1.010 of the 27 C value, 1.9 % over the range, which
+       agrees with 0.990 and 1.011 from the plan's coefficients. The case
        holds.
      - Not built yet. Recalibration after a move of more than 20 K, and a
        bench that holds a code over that move, are in the pending rows of

@@ -16,7 +16,9 @@ CORNERS = ["typical", "slow", "fast", "hot", "cold", "heavy"]
 
 # Rows and bench figures of the OTA, in datasheet order
 ROWS = ["dc_gain", "unity_gain", "phase_margin", "output_swing", "slew_rise", "slew_fall", "loaded_gain"]
-FIGURES = [("ac", "idd_ua", "Supply current of the OTA", "uA")]
+FIGURES = [("ac", "idd_ua", "uA"), ("op", "tail_v", "V"), ("op", "mirror_vds_v", "V"),
+           ("op", "cascode_vds_v", "V"), ("op", "outcm_v", "V"), ("op", "rppd_cold_ratio", ""),
+           ("op", "rppd_hot_ratio", "")]
 
 
 def limits():
@@ -81,7 +83,7 @@ def figures_rst(commit, stamp):
             margin_text = "not measured"
         rows.append([name, f"{sense} {bound:g}", spec.get("unit", "")]
                     + ["-" if cell is None else f"{cell:.4g}" for cell in cells] + [margin_text])
-    for bench, name, about, unit in FIGURES:
+    for bench, name, unit in FIGURES:
         result = bench_figure(bench, name)
         rows.append([f"{bench}.{name}", "", unit] + [f"{result[c]:.4g}" if c in result else "-" for c in CORNERS]
                     + [""])

@@ -46,11 +46,30 @@ def cells(tech):
         "gallery_mos_row_pcascode": ("pmos", lambda layout, name: mos_row(
             layout, name, "pmos", 1.25, 0.2, ["g"] * 8, ["s", "d"] * 4 + ["s"], shorted_dummies=True,
             tech=tech)),
+        "gallery_mos_row_sink": ("nmos", lambda layout, name: mos_row(
+            layout, name, "nmos", 1.0, 0.8, ["g1", "g1", "g2", "g2"], ["s", "d", "s", "d", "s"],
+            shorted_dummies=True, tech=tech)),
+        "gallery_mos_row_bias": ("nmos", lambda layout, name: mos_row(
+            layout, name, "nmos", 1.0, 0.5, ["g"] * 5, ["s", "g", "s", "d", "s", "e"], shorted_dummies=True,
+            tech=tech)),
+        "gallery_mos_row_cmfb_pair": ("nmos", lambda layout, name: mos_row(
+            layout, name, "nmos", 1.0, 0.3, ["g1", "g2", "g2", "g3"], ["a", "t1", "b", "t2", "a"],
+            shorted_dummies=True, tech=tech)),
+        "gallery_mos_row_pbias": ("pmos", lambda layout, name: mos_row(
+            layout, name, "pmos", 0.3, 1.3, ["g", "g"], ["a", "s", "b"], shorted_dummies=True, tech=tech)),
+        "gallery_mos_row_pbias_top": ("pmos", lambda layout, name: mos_row(
+            layout, name, "pmos", 0.4, 0.15, ["d"], ["d", "s"], shorted_dummies=True, tech=tech)),
+        "gallery_mos_row_nbias": ("nmos", lambda layout, name: mos_row(
+            layout, name, "nmos", 0.3, 6.0, ["g"], ["d", "s"], shorted_dummies=True, tech=tech)),
+        "gallery_mos_row_nbias_top": ("nmos", lambda layout, name: mos_row(
+            layout, name, "nmos", 0.3, 0.3, ["d"], ["d", "s"], shorted_dummies=True, tech=tech)),
         # one finger per unit cannot be centred, so the least 1:1 mirror has two
         "gallery_current_mirror_min": ("nmos", lambda layout, name: current_mirror(
             layout, name, "nmos", n_w, n_l, ratio=(1, 1), fingers_per_unit=2, tech=tech)),
         "gallery_current_mirror_ota": ("pmos", lambda layout, name: current_mirror(
             layout, name, "pmos", 0.3, 0.13, ratio=(2, 10), shorted_dummies=True, tech=tech)),
+        "gallery_current_mirror_cmfb": ("pmos", lambda layout, name: current_mirror(
+            layout, name, "pmos", 0.3, 0.3, ratio=(1, 1), fingers_per_unit=2, shorted_dummies=True, tech=tech)),
         # one finger of each device in each of the two rows
         "gallery_differential_pair_min": ("nmos", lambda layout, name: differential_pair(
             layout, name, "nmos", n_w, n_l, fingers=2, style="cross", tech=tech)),

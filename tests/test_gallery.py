@@ -15,7 +15,10 @@ NAMES = list(cells(default_tech()))
 def test_gallery_names():
     assert NAMES == [
         "gallery_mos_row_min", "gallery_mos_row_pmos_min", "gallery_mos_row_ncascode",
-        "gallery_mos_row_pcascode", "gallery_current_mirror_min", "gallery_current_mirror_ota",
+        "gallery_mos_row_pcascode", "gallery_mos_row_sink", "gallery_mos_row_bias",
+        "gallery_mos_row_cmfb_pair", "gallery_mos_row_pbias", "gallery_mos_row_pbias_top",
+        "gallery_mos_row_nbias", "gallery_mos_row_nbias_top", "gallery_current_mirror_min",
+        "gallery_current_mirror_ota", "gallery_current_mirror_cmfb",
         "gallery_differential_pair_min", "gallery_differential_pair_ota",
         "gallery_guard_ring_ptap", "gallery_guard_ring_ntap",
     ]
@@ -43,7 +46,7 @@ def test_each_ring_in_its_own_cell(tech, name):
     layout, _ = build_cell(name, tech)
     rings = [instance for instance in layout.cell(name).each_inst() if instance.cell.name == f"{name}_ring"]
     assert len(rings) == 1
-    tap = "ntap" if "pmos" in name or name.endswith(("ntap", "pcascode", "mirror_ota")) else "ptap"
+    tap = "ntap" if cells(tech)[name][0] == "pmos" else "ptap"
     ring = rings[0].cell
     assert region(ring, tech, "NWell").is_empty() == (tap == "ptap")
 
