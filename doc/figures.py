@@ -15,8 +15,9 @@ RUN = ROOT / "build" / "signoff" / "integrator"
 CORNERS = ["typical", "slow", "fast", "hot", "cold", "heavy"]
 
 # Rows and bench figures of the OTA, in datasheet order
-ROWS = ["dc_gain", "unity_gain", "phase_margin", "output_swing", "slew_rise", "slew_fall", "loaded_gain"]
-FIGURES = [("ac", "idd_ua", "uA"), ("op", "tail_v", "V"), ("op", "mirror_vds_v", "V"),
+ROWS = ["dc_gain", "unity_gain", "phase_margin", "output_swing", "tail_headroom", "slew_rise", "slew_fall",
+        "loaded_gain"]
+FIGURES = [("ac", "idd_ua", "uA"), ("op", "mirror_vds_v", "V"),
            ("op", "cascode_vds_v", "V"), ("op", "outcm_v", "V"), ("op", "rppd_cold_ratio", ""),
            ("op", "rppd_hot_ratio", "")]
 

@@ -40,7 +40,8 @@ that are not met yet are listed in `signoff/pending` with their reasons.
 
 `.ci/run` installs what it needs, runs `make test`, prints `signoff/pending`,
 runs `signoff run signoff/integrator.toml` and fails when sign-off fails. It
-prints the time of each stage.
+prints the time of each stage. After a sign-off run, `make doc` writes the
+tables and the layout picture of the OTA datasheet in `doc/`.
 
 ## 3 Layout of the repository
 
@@ -50,7 +51,7 @@ The folders are listed below.
 |---|---|
 | `pohl/` | the library: kit rules, primitives, routing helpers, gallery, renderer |
 | `blocks/ota/` | OTA topology (SPICE), `sizes.toml` and layout generator |
-| `benches/` | ngspice benches (`ac`, `slew`, `swing`, `ac_loaded`) |
+| `benches/` | ngspice benches (`ac`, `slew`, `swing`, `ac_loaded`, `op`) |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `tests/` | pytest tests, own inputs in `cases/`, planted faults in `faults/` |
 | `doc/` | OTA datasheet and the design review table |
