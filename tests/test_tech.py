@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 
 import json
-import shutil
 
 import pytest
 
@@ -48,39 +47,23 @@ def test_missing_root_fails(tmp_path):
         Tech(tmp_path / "nokit")
 
 
-def test_missing_layer_file_fails(kit_copy):
-    (kit_copy / KIT / LAYER_FILE).unlink()
-    with pytest.raises(TechError, match="sg13g2.lyp is missing"):
+@pytest.mark.parametrize("name, match", [(LAYER_FILE, "sg13g2.lyp is missing"),
+                                         (RULE_FILE, "sg13g2_tech.json is missing")])
+def test_missing_kit_file_fails(kit_copy, name, match):
+    (kit_copy / KIT / name).unlink()
+    with pytest.raises(TechError, match=match):
         Tech(kit_copy)
 
 
-def test_missing_rule_file_fails(kit_copy):
-    (kit_copy / KIT / RULE_FILE).unlink()
-    with pytest.raises(TechError, match="sg13g2_tech.json is missing"):
-        Tech(kit_copy)
-
-
-def test_garbled_layer_file_fails(kit_copy):
-    shutil.copy(CASES / "garbled.lyp", kit_copy / KIT / LAYER_FILE)
-    with pytest.raises(TechError, match="sg13g2.lyp is garbled"):
-        Tech(kit_copy)
-
-
-def test_layer_file_without_layers_fails(kit_copy):
-    (kit_copy / KIT / LAYER_FILE).write_text("<layer-properties></layer-properties>")
-    with pytest.raises(TechError, match="garbled: no Metal1.drawing"):
-        Tech(kit_copy)
-
-
-def test_garbled_rule_file_fails(kit_copy):
-    shutil.copy(CASES / "garbled_tech.json", kit_copy / KIT / RULE_FILE)
-    with pytest.raises(TechError, match="sg13g2_tech.json is garbled"):
-        Tech(kit_copy)
-
-
-def test_rule_file_without_table_fails(kit_copy):
-    (kit_copy / KIT / RULE_FILE).write_text(json.dumps({"Layers": {}}))
-    with pytest.raises(TechError, match="garbled: no techParams"):
+@pytest.mark.parametrize("name, text, match", [
+    (LAYER_FILE, (CASES / "garbled.lyp").read_text(), "sg13g2.lyp is garbled"),
+    (LAYER_FILE, "<layer-properties></layer-properties>", "garbled: no Metal1.drawing"),
+    (RULE_FILE, (CASES / "garbled_tech.json").read_text(), "sg13g2_tech.json is garbled"),
+    (RULE_FILE, json.dumps({"Layers": {}}), "garbled: no techParams"),
+])
+def test_garbled_kit_file_fails(kit_copy, name, text, match):
+    (kit_copy / KIT / name).write_text(text)
+    with pytest.raises(TechError, match=match):
         Tech(kit_copy)
 
 
