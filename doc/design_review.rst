@@ -1,6 +1,6 @@
-===============================
+================================
 POHL RC Integrator Design Review
-===============================
+================================
 
 1 Scope
 =======

@@ -11,8 +11,8 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from pohl.errors import DesignError
 from pohl import mos
+from pohl.errors import DesignError
 from pohl.render import load_sizes
 from pohl.ring import guard_ring
 from pohl.route import box, draw, label
@@ -26,7 +26,6 @@ differential_pair = partial(mos.differential_pair, shorted_dummies=True)
 
 PORTS = ["inp", "inn", "outp", "outn", "sense_p", "sense_n", "vcm", "ibias", "vdd", "vss"]
 
-# The CMFB senses the outputs through its own ports; the integrator ties them.
 GROUP_SPACE = 2.0
 ROW_SPACE = 1.2
 RING_GAP = 0.6
@@ -36,8 +35,9 @@ TRACK_WIDTH = 0.29
 TRACK_PITCH = 0.6
 CHANNEL_MARGIN = 0.5
 
-# Nets whose capacitance sets the poles of the differential path
 FLIP = True
+
+# Nets whose capacitance sets the poles of the differential path
 CRITICAL = ("d1a", "d1b", "outp", "outn", "pp", "pn")
 
 
@@ -48,7 +48,6 @@ class Group:
     net: str
     rows: list = field(default_factory=list)
     span: tuple = None
-    origin: db.DPoint = None
     placed: list = field(default_factory=list)
 
 
