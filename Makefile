@@ -7,7 +7,7 @@ BUILD  := build
 
 OTA_VIEWS := $(BUILD)/netlist/ota.spice $(BUILD)/gds/ota.gds
 
-.PHONY: all gallery ota test clean missing-guard-ring doc
+.PHONY: all gallery ota test clean missing-guard-ring doc characterise
 
 all: gallery ota
 
@@ -48,3 +48,7 @@ missing-guard-ring:
 # -----------------------------------------------------------------------------
 doc:
 	$(PYTHON) doc/figures.py
+
+# gm/Id and fT of the lv devices, for the characterisation report
+characterise:
+	$(PYTHON) doc/characterise.py
