@@ -37,10 +37,16 @@ let ad  = v(outp) - v(outn)
 let mag = db(ad)
 let ph  = 180 / pi * cph(ad)
 meas ac gain_db find mag at=1k
+meas ac ph_dc   find ph at=1k
 meas ac ugf     when mag=0 cross=1
 meas ac ph_ugf  find ph when mag=0 cross=1
 let ugf_mhz = ugf / 1e6
+
+* An output that falls with the input starts at 180 deg and has no margin.
 let pm_deg  = 180 + ph_ugf
+if abs(ph_dc) > 90
+  let pm_deg = pm_deg - 360
+end
 echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"

@@ -16,7 +16,7 @@ CORNERS = ["typical", "slow", "fast", "hot", "cold", "heavy"]
 
 # Rows and bench figures of the OTA, in datasheet order
 ROWS = ["dc_gain", "unity_gain", "phase_margin", "output_swing", "tail_headroom", "slew_rise", "slew_fall",
-        "loaded_gain"]
+        "cm_phase_margin", "loaded_gain"]
 FIGURES = [("ac", "idd_ua", "uA"), ("op", "mirror_vds_v", "V"),
            ("op", "cascode_vds_v", "V"), ("op", "outcm_v", "V"), ("op", "rppd_cold_ratio", ""),
            ("op", "rppd_hot_ratio", "")]

@@ -82,6 +82,11 @@ def test_ac_matches_hand_calculation(tmp_path, gm_side, ro, p2):
     assert figures["pm_deg"][0] == pytest.approx(margin, abs=1.0)
 
 
+def test_ac_inverted_output_reads_no_margin(tmp_path):
+    figures = run_bench("ac.sp", tmp_path, gm_side=-0.5e-3, ro=200e3, p2=1e9)
+    assert figures["pm_deg"][0] < 45
+
+
 def test_ac_supply_current_is_the_ota_alone(tmp_path):
     figures = run_bench("ac.sp", tmp_path, rsupply=12e3)
     assert figures["idd_ua"][0] == pytest.approx(1.2 / 12e3 * 1e6, rel=0.01)
@@ -91,6 +96,23 @@ def test_ac_loaded_takes_the_resistor_into_account(tmp_path):
     figures = run_bench("ac_loaded.sp", tmp_path, gm_side=0.5e-3, ro=200e3)
     parallel = 200e3 * 50e3 / 250e3
     assert figures["gain_db"][0] == pytest.approx(20 * math.log10(2 * 0.5e-3 * parallel), abs=0.1)
+
+
+@pytest.mark.parametrize("gcm, pcm", [(1e-3, 300e6), (0.3e-3, 2e9)])
+def test_cmloop_matches_hand_calculation(tmp_path, gcm, pcm):
+    figures = run_bench("cmloop.sp", tmp_path, gcm=gcm, pcm=pcm)
+    frequency = np.logspace(4, 10, 200001)
+    s = 2j * np.pi * frequency
+    loop = gcm * 200e3 / (1 + s * 200e3 * 100e-15) / (1 + s / (2 * np.pi * pcm))
+    crossing = np.argmax(np.abs(loop) < 1)
+    assert figures["cm_gain_db"][0] == pytest.approx(20 * math.log10(gcm * 200e3), abs=0.1)
+    assert figures["cm_ugf_mhz"][0] == pytest.approx(frequency[crossing] / 1e6, rel=0.02)
+    assert figures["cm_pm_deg"][0] == pytest.approx(180 + np.degrees(np.angle(loop[crossing])), abs=1.0)
+
+
+def test_cmloop_with_positive_feedback_reads_no_margin(tmp_path):
+    figures = run_bench("cmloop.sp", tmp_path, gcm=-1e-3, pcm=300e6)
+    assert figures["cm_pm_deg"][0] < 45
 
 
 # -----------------------------------------------------------------------------
