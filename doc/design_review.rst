@@ -164,7 +164,7 @@ shows it, and its state is given below.
 4 Findings of This Release
 ==========================
 
-Three faults were found while the OTA was brought through sign-off.
+Four faults were found while the OTA was brought through sign-off.
 
 On the ``slew`` bench at ``cold``, the extracted OTA latched with both outputs
 at ``vss`` once its outputs and summing nodes were released from ``vcm``. The
@@ -182,3 +182,16 @@ The first layout put 20 fF of wiring on each mirror node, which left 349 MHz
 and 31 deg. Trimming each track to its net's columns, tying dummy gates
 locally and joining a net's tracks with one Metal3 jumper brought the wiring
 to 7.7 fF. The OTA datasheet, section 5, gives the attempts.
+
+The common-mode loop of the OTA has almost no margin. The ``cmloop`` bench
+breaks it at the sense ports with 100 fF on each output and reads 2 deg at
+``cold`` to 15 deg at ``hot`` on the extracted ``ota`` (26 deg to 35 deg on the
+schematic). The gate of the 32 steered sink fingers and about 70 fF of wiring
+put the pole of the ``cmfb`` node near 20 MHz, below the loop's crossover of
+50 MHz to 85 MHz. This is the slow common mode behind the latch above. A
+schematic sweep of 72 variants (a scratch script, not kept) with smaller
+steered sinks, a longer CMFB pair and more CMFB current reached 45 deg to
+53 deg, but only with 151 uA to 157 uA at ``hot`` or with less than 0.15 V of
+swing. In the integrator the common-mode load is smaller still, so the CMFB is
+reworked before ``loop_phase_margin`` is judged; the stretch row
+``cm_phase_margin`` prints the margin in every run.
