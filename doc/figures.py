@@ -30,20 +30,29 @@ def limits():
     return specs
 
 
-def values(path):
+def margin(spec, value):
+    """Distance inside the nearer bound of a row; negative when outside."""
+    distances = []
+    if "min" in spec:
+        distances.append(value - spec["min"])
+    if "max" in spec:
+        distances.append(spec["max"] - value)
+    return min(distances)
+
+
+def values(path, specs):
     """Worst value per row and corner; a row printed twice keeps its worst."""
     table = {}
-    specs = limits()
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             row, corner = record["row"], record["where"]
             if row not in specs or corner not in CORNERS or record["netlist"] != "layout":
                 continue
             value = float(record["value"])
-            worse = min if "min" in specs[row] else max
             key = (row, corner)
-            table[key] = worse(table[key], value) if key in table else value
-    return table, specs
+            if key not in table or margin(specs[row], value) < margin(specs[row], table[key]):
+                table[key] = value
+    return table
 
 
 def bench_figure(bench, name):
@@ -67,22 +76,17 @@ def rst_table(header, rows):
 
 
 def figures_rst(commit, stamp):
-    table, specs = values(RUN / "spec" / "values.csv")
+    specs = limits()
+    table = values(RUN / "spec" / "values.csv", specs)
     header = ["Row", "Limit", "Unit"] + CORNERS + ["Worst margin"]
     rows = []
     for name in ROWS:
         spec = specs[name]
-        bound = spec.get("min", spec.get("max"))
-        sense = ">=" if "min" in spec else "<="
+        bounds = [f">= {spec['min']:g}"] * ("min" in spec) + [f"<= {spec['max']:g}"] * ("max" in spec)
         cells = [table.get((name, corner)) for corner in CORNERS]
         measured = [cell for cell in cells if cell is not None]
-        if measured:
-            worst = min(measured) if sense == ">=" else max(measured)
-            margin = worst - bound if sense == ">=" else bound - worst
-            margin_text = f"{margin:+.3g}"
-        else:
-            margin_text = "not measured"
-        rows.append([name, f"{sense} {bound:g}", spec.get("unit", "")]
+        margin_text = f"{min(margin(spec, cell) for cell in measured):+.3g}" if measured else "not measured"
+        rows.append([name, ", ".join(bounds), spec.get("unit", "")]
                     + ["-" if cell is None else f"{cell:.4g}" for cell in cells] + [margin_text])
     for bench, name, unit in FIGURES:
         result = bench_figure(bench, name)

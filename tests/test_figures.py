@@ -1,0 +1,59 @@
+# -----------------------------------------------------------------------------
+# test_figures.py      worst value and margin of the datasheet tables
+# -----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+
+import figures  # noqa: E402
+
+SPECS = {"slew_rise": {"min": 120}, "supply": {"min": 40, "max": 150}, "leak": {"max": 5}}
+
+
+def table(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    return figures.values(path, SPECS)
+
+
+@pytest.mark.parametrize("first, second", [("130", "125"), ("125", "130")])
+def test_a_lower_bound_keeps_the_least(tmp_path, first, second):
+    result = table(tmp_path, [f"slew_rise,typical,{first},V/us,layout", f"slew_rise,typical,{second},V/us,layout"])
+    assert result[("slew_rise", "typical")] == 125
+
+
+@pytest.mark.parametrize("first, second", [("4.9", "5.1"), ("5.1", "4.9")])
+def test_an_upper_bound_keeps_the_greatest(tmp_path, first, second):
+    result = table(tmp_path, [f"leak,cold,{first},uA,layout", f"leak,cold,{second},uA,layout"])
+    assert result[("leak", "cold")] == 5.1
+
+
+@pytest.mark.parametrize("first, second", [("45", "140"), ("140", "45")])
+def test_a_two_sided_row_keeps_the_value_nearer_its_bound(tmp_path, first, second):
+    result = table(tmp_path, [f"supply,hot,{first},uA,layout", f"supply,hot,{second},uA,layout"])
+    assert result[("supply", "hot")] == 45
+
+
+def test_margin_just_past_each_bound():
+    assert figures.margin(SPECS["slew_rise"], 119.99) < 0 < figures.margin(SPECS["slew_rise"], 120.01)
+    assert figures.margin(SPECS["leak"], 5.01) < 0 < figures.margin(SPECS["leak"], 4.99)
+    assert figures.margin(SPECS["supply"], 150.01) < 0 < figures.margin(SPECS["supply"], 39.99 + 0.02)
+
+
+def test_schematic_values_and_other_corners_are_left_out(tmp_path):
+    result = table(tmp_path, ["slew_rise,typical,50,V/us,schematic", "slew_rise,nowhere,50,V/us,layout"])
+    assert result == {}
+
+
+def test_a_garbled_value_fails(tmp_path):
+    with pytest.raises(ValueError):
+        table(tmp_path, ["slew_rise,typical,fast,V/us,layout"])
+
+
+def test_a_missing_run_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        figures.values(tmp_path / "values.csv", SPECS)
