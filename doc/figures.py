@@ -82,7 +82,7 @@ def figures_rst(commit, stamp):
     rows = []
     for name in ROWS:
         spec = specs[name]
-        bounds = [f">= {spec['min']:g}"] * ("min" in spec) + [f"<= {spec['max']:g}"] * ("max" in spec)
+        bounds = [f"{sense} {spec[key]:g}" for key, sense in (("min", ">="), ("max", "<=")) if key in spec]
         cells = [table.get((name, corner)) for corner in CORNERS]
         measured = [cell for cell in cells if cell is not None]
         margin_text = f"{min(margin(spec, cell) for cell in measured):+.3g}" if measured else "not measured"
