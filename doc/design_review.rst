@@ -185,13 +185,14 @@ to 7.7 fF. The OTA datasheet, section 5, gives the attempts.
 
 The common-mode loop of the OTA has almost no margin. The ``cmloop`` bench
 breaks it at the sense ports with 100 fF on each output and reads 2 deg at
-``cold`` to 15 deg at ``hot`` on the extracted ``ota`` (26 deg to 35 deg on the
-schematic). The gate of the 32 steered sink fingers and about 70 fF of wiring
+``cold`` to 15 deg at ``hot`` on the extracted ``ota``, and 26 deg to 35 deg on
+the schematic (``signoff sim signoff/integrator.toml cmloop --schematic``). The gate of the 32 steered sink fingers and about 70 fF of wiring
 put the pole of the ``cmfb`` node near 20 MHz, below the loop's crossover of
 50 MHz to 85 MHz. This is the slow common mode behind the latch above. A
-schematic sweep of 72 variants (a scratch script, not kept) with smaller
+schematic sweep of 90 variants (a scratch script, not kept) with smaller
 steered sinks, a longer CMFB pair and more CMFB current reached 45 deg to
-53 deg, but only with 151 uA to 157 uA at ``hot`` or with less than 0.15 V of
-swing. In the integrator the common-mode load is smaller still, so the CMFB is
-reworked before ``loop_phase_margin`` is judged; the stretch row
+53 deg only with 151 uA to 157 uA at ``hot``, with less than 0.15 V of swing,
+or, at the present current, with 0.3 dB of DC gain margin and 0.002 V of swing
+margin left. In the integrator the common-mode load is smaller still, so the
+CMFB is reworked before ``loop_phase_margin`` is judged. The stretch row
 ``cm_phase_margin`` prints the margin in every run.
