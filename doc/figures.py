@@ -67,6 +67,20 @@ def bench_figure(bench, name):
     return result
 
 
+def wiring(netlist, nets):
+    """Total extracted wiring capacitance of each net in fF."""
+    totals = dict.fromkeys(nets, 0.0)
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("C") or len(fields) < 4:
+            continue
+        value = float(fields[3]) * 1e15
+        for net in fields[1:3]:
+            if net in totals:
+                totals[net] += value
+    return totals
+
+
 def rst_table(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
@@ -93,6 +107,10 @@ def figures_rst(commit, stamp):
         rows.append([f"{bench}.{name}", "", unit] + [f"{result[c]:.4g}" if c in result else "-" for c in CORNERS]
                     + [""])
 
+    nets = ["d1a", "d1b", "outp", "outn", "pp", "pn", "tail", "cmfb"]
+    caps = wiring(RUN / "netlists" / "ota.spice", nets)
+    wiring_table = rst_table(["Net"] + nets, [["Wiring (fF)"] + [f"{caps[net]:.1f}" for net in nets]])
+
     report = json.loads((RUN / "report.json").read_text())
     area = report.get("figures", {}).get("ota.area_um2")
     lines = [
@@ -104,6 +122,10 @@ def figures_rst(commit, stamp):
         rst_table(header, rows),
         "",
         f"The layout area is {area:.0f} um2." if area else "The layout area was not reported.",
+        "The extraction of the same run puts the wiring capacitance below on the",
+        "nets of the differential path, the tail and the CMFB output.",
+        "",
+        wiring_table,
         "",
     ]
     return "\n".join(lines)

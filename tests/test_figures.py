@@ -57,3 +57,17 @@ def test_a_garbled_value_fails(tmp_path):
 def test_a_missing_run_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         figures.values(tmp_path / "values.csv", SPECS)
+
+
+def test_wiring_sums_every_capacitor_of_a_net(tmp_path):
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text("* extracted\nCw0 d1a vdd 2e-15\nCw1 d1a pp 1.5e-15\nCw2 pp vdd 4e-15\nXM1 a b c d m\n")
+    caps = figures.wiring(netlist, ["d1a", "pp"])
+    assert caps["d1a"] == pytest.approx(3.5) and caps["pp"] == pytest.approx(5.5)
+
+
+def test_wiring_of_a_garbled_capacitor_fails(tmp_path):
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text("Cw0 d1a vdd big\n")
+    with pytest.raises(ValueError):
+        figures.wiring(netlist, ["d1a"])
