@@ -1,23 +1,14 @@
-* ac: OTA open-loop differential gain, unity-gain frequency and phase margin
+* ac: OTA open-loop differential gain, unity-gain frequency, phase margin, loaded gain
 
 * -----------------------------------------------------------------------------
 * Supplies and bias
 * -----------------------------------------------------------------------------
 .param vcm_level = 0.6
 Vdd    vdd    0      {vdd}
-* The ideal bias draws from its own source, so idd_ua is the OTA's alone.
-Vbs    vbs    0      {vdd}
 Vss    vss    0      0
 Vcm    vcm    0      {vcm_level}
 
-* The ideal ibias stands in for the constant-gm bias block, whose current
-* follows T/R. R is read from a kit rppd in this bench, so the resistor corner
-* and temperature move ibias as the real block will. 2 uA at typical, 27 C.
-Iref   0      rref   10u
-XRref  rref   0      vss    rppd w=2u l=20u
-.param r_typical = 2.6195e3
-Bbias  vbs    ibias  I = 2u * ((temper + 273.15) / 300.15) * r_typical * 10u / max(v(rref), 1m)
-.nodeset v(ibias)=0.3
+.include $ROOT/benches/ideal_ibias.inc
 
 * -----------------------------------------------------------------------------
 * OTA, open loop, 100 fF per output
@@ -27,6 +18,11 @@ Vinn   inn    vcm    dc 0 ac 0.5 180
 Xdut   inp inn outp outn outp outn vcm ibias vdd vss ota
 Clp    outp   0      100f
 Cln    outn   0      100f
+
+* The next integrator's 50 kohm input resistors, into a virtual ground held at
+* vcm, are switched in for the loaded gain only.
+Rlp    outp   vcm    1e15
+Rln    outn   vcm    1e15
 
 .control
 op
@@ -50,5 +46,13 @@ end
 echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
+
+* gain into the input resistors
+alter Rlp 50k
+alter Rln 50k
+ac dec 20 1k 10Meg
+let loaded = db(v(outp) - v(outn))
+meas ac loaded_gain_db find loaded at=1k
+echo "loaded_gain_db = $&loaded_gain_db"
 .endc
 .end

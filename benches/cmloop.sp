@@ -5,23 +5,17 @@
 * -----------------------------------------------------------------------------
 .param vcm_level = 0.6
 Vdd    vdd    0      {vdd}
-Vbs    vbs    0      {vdd}
 Vss    vss    0      0
 Vcm    vcm    0      {vcm_level}
 
-* The ideal ibias stands in for the constant-gm bias block, as in the ac bench.
-Iref   0      rref   10u
-XRref  rref   0      vss    rppd w=2u l=20u
-.param r_typical = 2.6195e3
-Bbias  vbs    ibias  I = 2u * ((temper + 273.15) / 300.15) * r_typical * 10u / max(v(rref), 1m)
-.nodeset v(ibias)=0.3
+.include $ROOT/benches/ideal_ibias.inc
 
 * -----------------------------------------------------------------------------
 * OTA with the common-mode loop broken at the sense ports
 * -----------------------------------------------------------------------------
 * The inductors close the loop at DC only, and the capacitors inject the test
-* signal into both sense ports alike, so the loop gain is -v(sense) / v(inject)
-* read across the break.
+* signal into both sense ports alike, so the loop gain is the output common
+* mode over the sensed one, with its sign turned.
 Xdut   vcm vcm outp outn sense_p sense_n vcm ibias vdd vss ota
 Clp    outp   0      100f
 Cln    outn   0      100f

@@ -5,16 +5,10 @@
 * -----------------------------------------------------------------------------
 .param vcm_level = 0.6
 Vdd    vdd    0      {vdd}
-Vbs    vbs    0      {vdd}
 Vss    vss    0      0
 Vcm    vcm    0      {vcm_level}
 
-* The ideal ibias stands in for the constant-gm bias block, as in the ac bench.
-Iref   0      rref   10u
-XRref  rref   0      vss    rppd w=2u l=20u
-.param r_typical = 2.6195e3
-Bbias  vbs    ibias  I = 2u * ((temper + 273.15) / 300.15) * r_typical * 10u / max(v(rref), 1m)
-.nodeset v(ibias)=0.3
+.include $ROOT/benches/ideal_ibias.inc
 
 * -----------------------------------------------------------------------------
 * OTA at its balance point, inputs at vcm

@@ -15,13 +15,9 @@ Vcm    vcm    0      {vcm_level}
 Eswing vdds   0      vdd    0      {1 - loop_on}
 Eloop  vddl   0      vdd    0      {loop_on}
 
-* The ideal ibias stands in for the constant-gm bias block, as in the ac bench.
-Iref   0      rref   10u
-XRref  rref   0      vss    rppd w=2u l=20u
-.param r_typical = 2.6195e3
-Bbias  vddl   ibias  I = 2u * ((temper + 273.15) / 300.15) * r_typical * 10u / max(v(rref), 1m)
-Bbias2 vdds   ibias2 I = 2u * ((temper + 273.15) / 300.15) * r_typical * 10u / max(v(rref), 1m)
-.nodeset v(ibias)=0.3 v(ibias2)=0.3
+.include $ROOT/benches/ideal_ibias.inc
+Bbias2 vbs    ibias2 I = 2u * ((temper + 273.15) / 300.15) * r_typical * 10u / max(v(rref), 1m)
+.nodeset v(ibias2)=0.3
 .nodeset v(inp)=0.6 v(inn)=0.6 v(outp)=0.6 v(outn)=0.6
 
 * -----------------------------------------------------------------------------

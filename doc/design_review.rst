@@ -128,7 +128,7 @@ shows it, and its state is given below.
      - Result
      - State
    * - 1
-     - ``loaded`` bench: the ``ac`` set-up with 50 kohm from each output to
+     - Second run of the ``ac`` bench, with 50 kohm from each output to
        ``vcm``, extracted ``ota``, six corners.
      - 24.6 dB at ``slow`` to 27.1 dB at ``hot`` against 41.5 dB to
        46.5 dB unloaded. The case holds.

@@ -4,6 +4,7 @@
 
 import csv
 import json
+import os
 import subprocess
 import sys
 import tomllib
@@ -133,7 +134,6 @@ def figures_rst(commit, stamp):
 
 def picture(gds, png, width=1600):
     import klayout.lay as lay
-    import os
     view = lay.LayoutView()
     view.load_layout(str(gds))
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))

@@ -37,7 +37,8 @@ def run_bench(bench, tmp_path, **params):
     models = kit()
     (tmp_path / ".spiceinit").write_text(
         f"osdi '{models}/osdi/psp103.osdi'\nosdi '{models}/osdi/r3_cmc.osdi'\nset num_threads=1\n")
-    title, body = (ROOT / "benches" / bench).read_text().split("\n", 1)
+    text = (ROOT / "benches" / bench).read_text().replace("$ROOT", str(ROOT))
+    title, body = text.split("\n", 1)
     header = "\n".join([
         f".lib {models}/models/cornerMOSlv.lib mos_tt",
         f".lib {models}/models/cornerRES.lib res_typ",
@@ -93,9 +94,10 @@ def test_ac_supply_current_is_the_ota_alone(tmp_path):
 
 
 def test_ac_loaded_takes_the_resistor_into_account(tmp_path):
-    figures = run_bench("ac_loaded.sp", tmp_path, gm_side=0.5e-3, ro=200e3)
+    figures = run_bench("ac.sp", tmp_path, gm_side=0.5e-3, ro=200e3)
     parallel = 200e3 * 50e3 / 250e3
-    assert figures["gain_db"][0] == pytest.approx(20 * math.log10(2 * 0.5e-3 * parallel), abs=0.1)
+    assert figures["gain_db"][0] == pytest.approx(20 * math.log10(2 * 0.5e-3 * 200e3), abs=0.1)
+    assert figures["loaded_gain_db"][0] == pytest.approx(20 * math.log10(2 * 0.5e-3 * parallel), abs=0.1)
 
 
 @pytest.mark.parametrize("gcm, pcm", [(1e-3, 300e6), (0.3e-3, 2e9)])

@@ -19,7 +19,6 @@ sys.path.insert(0, str(OTA))
 
 import layout as ota_layout  # noqa: E402
 
-PORTS = ["inp", "inn", "outp", "outn", "sense_p", "sense_n", "vcm", "ibias", "vdd", "vss"]
 PMOS_GROUPS = ["ota_ring_pcas_a", "ota_ring_pcas_b", "ota_ring_pbias", "ota_ring_pcmfb"]
 
 
@@ -81,7 +80,7 @@ def test_every_port_labelled_on_metal2_in_the_top_cell(built):
     for shape in top.shapes(layout.layer(10, 25)).each():
         if shape.is_text():
             labels[shape.text_string] = shape.text_pos
-    assert sorted(labels) == sorted(PORTS)
+    assert sorted(labels) == sorted(ota_layout.PORTS)
     for port, point in labels.items():
         spot = db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)
         assert not (metal & db.Region(spot)).is_empty(), f"label {port} is not on Metal2"

@@ -51,7 +51,7 @@ The folders are listed below.
 |---|---|
 | `pohl/` | the library: kit rules, primitives, routing helpers, gallery, renderer |
 | `blocks/ota/` | OTA topology (SPICE), `sizes.toml` and layout generator |
-| `benches/` | ngspice benches (`ac`, `slew`, `swing`, `ac_loaded`, `op`) |
+| `benches/` | ngspice benches (`ac`, `slew`, `swing`, `op`, `cmloop`) and their shared ideal bias |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `tests/` | pytest tests, own inputs in `cases/`, planted faults in `faults/` |
 | `doc/` | OTA datasheet and the design review table |
