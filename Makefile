@@ -7,7 +7,7 @@ BUILD  := build
 
 OTA_VIEWS := $(BUILD)/netlist/ota.spice $(BUILD)/gds/ota.gds
 
-.PHONY: all gallery ota test clean missing-guard-ring doc characterise
+.PHONY: all gallery ota test clean missing-guard-ring doc characterise wiring agreement size size-check
 
 all: gallery ota
 
@@ -33,6 +33,7 @@ $(BUILD)/gds/ota.gds: blocks/ota/layout.py blocks/ota/sizes.toml $(wildcard pohl
 # -----------------------------------------------------------------------------
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) size-check agreement
 
 clean:
 	rm -rf $(BUILD)
@@ -52,3 +53,23 @@ doc:
 # gm/Id and fT of the lv devices, for the characterisation report
 characterise:
 	$(PYTHON) doc/characterise.py
+
+# -----------------------------------------------------------------------------
+# Sizing on the extracted wiring
+# -----------------------------------------------------------------------------
+# wiring.csv is regenerated from the extraction of the OTA as built; the
+# sizing is trusted only while agreement passes.
+wiring: ota
+	signoff extract signoff/integrator.toml ota
+	$(PYTHON) -m sizing.wiring build/extracted/ota.spice ota blocks/ota/wiring.csv
+
+agreement: ota
+	signoff extract signoff/integrator.toml ota
+	$(PYTHON) -m sizing.agreement --corner slow
+
+size:
+	$(PYTHON) -m sizing.search --evaluations 900 --popsize 3 --workers 2 --seed 3 --name ota --write
+
+# a few evaluations at one corner, for CI
+size-check:
+	$(PYTHON) -m sizing.search --evaluations 24 --popsize 1 --workers 2 --corners slow --name check

@@ -1,4 +1,4 @@
-* ac: OTA open-loop differential gain, unity-gain frequency, phase margin, loaded gain
+* ac: OTA open-loop differential gain, unity-gain frequency, phase margin, mirror pole, loaded gain
 
 * -----------------------------------------------------------------------------
 * Supplies and bias
@@ -46,6 +46,17 @@ end
 echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
+
+* mirror pole, 3 dB down on the differential diode node
+let mirror = db(v(xdut.d1a) - v(xdut.d1b))
+meas ac mirror_db find mirror at=1k
+let mirror_edge = mirror_db - 3
+set mirror_edge = $&mirror_edge
+meas ac mirror_pole when mirror=$mirror_edge fall=1
+let mirror_pole_mhz = mirror_pole / 1e6
+let pole_ratio = mirror_pole_mhz / ugf_mhz
+echo "mirror_pole_mhz = $&mirror_pole_mhz"
+echo "pole_ratio = $&pole_ratio"
 
 * gain into the input resistors
 alter Rlp 50k

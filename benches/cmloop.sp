@@ -4,6 +4,7 @@
 * Supplies and bias
 * -----------------------------------------------------------------------------
 .param vcm_level = 0.6
+.param cload = 100f
 Vdd    vdd    0      {vdd}
 Vss    vss    0      0
 Vcm    vcm    0      {vcm_level}
@@ -11,14 +12,14 @@ Vcm    vcm    0      {vcm_level}
 .include $ROOT/benches/ideal_ibias.inc
 
 * -----------------------------------------------------------------------------
-* OTA with the common-mode loop broken at the sense ports
+* OTA with the common-mode loop broken at the sense ports, cload per output
 * -----------------------------------------------------------------------------
 * The inductors close the loop at DC only, and the capacitors inject the test
 * signal into both sense ports alike, so the loop gain is the output common
 * mode over the sensed one, with its sign turned.
 Xdut   vcm vcm outp outn sense_p sense_n vcm ibias vdd vss ota
-Clp    outp   0      100f
-Cln    outn   0      100f
+Clp    outp   0      {cload}
+Cln    outn   0      {cload}
 Lbp    outp   sense_p 1T
 Lbn    outn   sense_n 1T
 Vinj   inj    0      dc 0 ac 1

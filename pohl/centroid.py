@@ -3,7 +3,8 @@
 # -----------------------------------------------------------------------------
 # Along a row the diffusions alternate between source and drain. A drain
 # between two fingers may only be shared by two fingers of the same device,
-# a source by any two, and a row may end on a drain.
+# a source by any two, and a row may end on a drain. Each end dummy sits
+# between the row's last diffusion and an outer diffusion on the supply.
 
 from dataclasses import dataclass
 
@@ -11,12 +12,13 @@ from pohl.errors import DesignError
 
 SOURCE = ""
 DUMMY = None
+OUTER = None        # a dummy's outer diffusion, on the supply
 
 
 @dataclass
 class Row:
     fingers: list       # device per finger, DUMMY for a dummy finger
-    diffusions: list    # device whose drain it is, or SOURCE
+    diffusions: list    # device whose drain it is, SOURCE or OUTER
 
 
 # -----------------------------------------------------------------------------
@@ -52,9 +54,9 @@ def assemble(units, start=None, end=None):
 
 
 def pad(fingers, diffusions, dummies):
-    """Dummy fingers at both ends, each with both sides on the end diffusion."""
+    """Dummy fingers at both ends, between the end diffusion and the supply."""
     return ([DUMMY] * dummies + list(fingers) + [DUMMY] * dummies,
-            [diffusions[0]] * dummies + list(diffusions) + [diffusions[-1]] * dummies)
+            [OUTER] * dummies + list(diffusions) + [OUTER] * dummies)
 
 
 def naming(counts):
@@ -65,7 +67,7 @@ def naming(counts):
 # Patterns
 # -----------------------------------------------------------------------------
 
-def mirrored_row(counts):
+def mirrored_row(counts, drain_ends=False):
     """One palindromic row, or None where the counts allow none."""
     if any(count % 2 for count in counts.values()):
         return None
@@ -73,7 +75,7 @@ def mirrored_row(counts):
 
     # source at both ends first, then a drain of each device in turn, largest first
     ends = [None] + sorted((device for device in half if half[device]), key=lambda key: -half[key])
-    for end in ends:
+    for end in ends[1:] if drain_ends else ends:
         pairs = dict(half)
         if end is not None:
             pairs[end] -= 1
@@ -97,11 +99,38 @@ def plain_row(counts):
     return assemble(interleave(pairs), start, end)
 
 
-def arrange(counts, rows=None, dummies=1):
+def swapped(row, first, second):
+    swap = {first: second, second: first}
+    return Row([swap.get(device, device) for device in row.fingers],
+               [swap.get(device, device) for device in row.diffusions])
+
+
+def drain_ended_rows(counts):
+    """Two rows that end on drains at every count: a point-symmetric pair
+    where half the count is odd, else a palindrome ending on the first
+    device and its copy with the devices exchanged."""
+    if len(counts) != 2 or len(set(counts.values())) != 1:
+        return None
+    first, second = counts
+    half = counts[first] // 2
+    if counts[first] % 2:
+        return None
+    if half % 2:
+        row = plain_row({first: half, second: half})
+        return [row, Row(row.fingers[::-1], row.diffusions[::-1])]
+    side = interleave({first: (half - 2) // 4, second: half // 4})
+    middle = [first] if (half - 2) // 2 % 2 else [second]
+    row = assemble(side + middle + side[::-1], first, first)
+    return [row, swapped(row, first, second)]
+
+
+def arrange(counts, rows=None, dummies=1, drain_ends=False):
     """Common-centroid rows for finger counts per device.
 
     rows is 1 (a mirror-symmetric row), 2 (a row and its point-symmetric
-    copy) or None for the first of those that fits.
+    copy) or None for the first of those that fits. With drain_ends every
+    row ends on a drain, so that its end dummies keep the same nets at every
+    count; two rows then need two devices of equal, even count.
     """
     counts = dict(counts)
     if not counts or any(not isinstance(count, int) or count < 1 for count in counts.values()):
@@ -113,15 +142,18 @@ def arrange(counts, rows=None, dummies=1):
 
     pattern = None
     if rows in (None, 1):
-        row = mirrored_row(counts)
+        row = mirrored_row(counts, drain_ends)
         pattern = [row] if row else None
-    if pattern is None and rows in (None, 2) and not any(count % 2 for count in counts.values()):
+    if pattern is None and rows in (None, 2) and drain_ends:
+        pattern = drain_ended_rows(counts)
+    elif pattern is None and rows in (None, 2) and not any(count % 2 for count in counts.values()):
         row = plain_row({device: count // 2 for device, count in counts.items()})
         if row:
             pattern = [row, Row(row.fingers[::-1], row.diffusions[::-1])]
     if pattern is None:
         where = {None: "one or two rows", 1: "one row", 2: "two rows"}[rows]
-        raise DesignError(f"centroid: counts {naming(counts)} cannot be centred in {where} "
+        ends = " ending on drains" if drain_ends else ""
+        raise DesignError(f"centroid: counts {naming(counts)} cannot be centred in {where}{ends} "
                           f"with drains shared only by fingers of one device")
     return [Row(*pad(row.fingers, row.diffusions, dummies)) for row in pattern]
 

@@ -2,26 +2,52 @@
 # gallery.py      every primitive alone inside its guard ring
 # -----------------------------------------------------------------------------
 
+import importlib.util
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from pohl.mos import current_mirror, differential_pair, limits, mos_row
+from pohl.errors import DesignError
+from pohl.mos import current_mirror, differential_pair, limits, mos_row, mos_stack
 from pohl.primitive import subckt
+from pohl.render import load_sizes
 from pohl.ring import guard_ring
 from pohl.route import box, draw, label, via_stack, wire
 from pohl.tech import default_tech
 
+ROOT = Path(__file__).resolve().parents[1]
+OTA = ROOT / "blocks" / "ota"
 MARGIN = 1.0        # um between a primitive's extent and its ring
 RING_GAP = 0.3      # um, the least gap that the ring cells try
-STUB = 0.7          # um of Metal2 beyond a track, to reach the ring strap on Metal3
+STUB = 0.7          # um of Metal2 beyond the primitive, to reach the ring strap on Metal3
 TAP = {"nmos": ("ptap", "vss"), "pmos": ("ntap", "vdd")}
+
+# OTA groups drawn alone, by the OTA's own builders
+OTA_CELLS = {
+    "gallery_mos_stack_mirror_node": "mirror",
+    "gallery_mos_stack_input_pair": "input",
+    "gallery_mos_row_ncascode": "ncas_a",
+    "gallery_mos_stack_steer": "steer",
+    "gallery_mos_stack_bias": "bias",
+    "gallery_mos_row_cmfb_pair": "cmfb",
+    "gallery_mos_stack_cmfb_load": "pcmfb",
+    "gallery_mos_stack_pbias": "pbias",
+    "gallery_mos_stack_nbias": "nbias",
+}
 
 
 def smallest(tech, device):
     (min_w, _), _, (min_l, _), _ = limits(tech, device)
     return min_w, min_l
+
+
+def ota_layout():
+    """The OTA's layout module, which holds the builders of its groups."""
+    spec = importlib.util.spec_from_file_location("ota_layout", OTA / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 # -----------------------------------------------------------------------------
@@ -33,54 +59,47 @@ def mos_row_min(layout, name, tech, device="nmos"):
     return mos_row(layout, name, device, w, l, ["g"], ["d", "s"], tech=tech)
 
 
-def cells(tech):
+def mos_stack_min(layout, name, tech):
+    """Two facing rows of one least finger each, sharing their drain track."""
+    w, l = smallest(tech, "nmos")
+    rows = [dict(gates=[None, "g", None], diffusions=["vss", "d", "s", "vss"], w=w, l=l, flip=True),
+            dict(gates=[None, "g", None], diffusions=["vss", "d", "s", "vss"], w=w, l=l, order=("vss", "s"))]
+    return mos_stack(layout, name, "nmos", rows, tech=tech)
+
+
+def ota_cell(module, sizes, tech, group):
+    tap, builder = module.BUILDERS[group]
+
+    def build(layout, name):
+        primitive = builder(layout, tech, sizes)
+        primitive.cell.name = name
+        return primitive
+    return ("pmos" if tap == "ntap" else "nmos"), build
+
+
+def cells(tech, sizes_path=OTA / "sizes.toml"):
     """Gallery cell name -> (device, builder(layout, name)[, gap to the ring in um])."""
     n_w, n_l = smallest(tech, "nmos")
-    return {
+    table = {
         "gallery_mos_row_min": ("nmos", lambda layout, name: mos_row_min(layout, name, tech)),
         "gallery_mos_row_pmos_min": ("pmos", lambda layout, name: mos_row_min(layout, name, tech, "pmos")),
-        # the sizes the OTA uses, with its shorted dummies
-        "gallery_mos_row_ncascode": ("nmos", lambda layout, name: mos_row(
-            layout, name, "nmos", 1.6, 0.4, ["g"] * 4, ["s", "d", "s", "d", "s"], shorted_dummies=True,
-            tech=tech)),
-        "gallery_mos_row_pcascode": ("pmos", lambda layout, name: mos_row(
-            layout, name, "pmos", 1.25, 0.2, ["g"] * 8, ["s", "d"] * 4 + ["s"], shorted_dummies=True,
-            tech=tech)),
-        "gallery_mos_row_sink": ("nmos", lambda layout, name: mos_row(
-            layout, name, "nmos", 1.0, 0.8, ["g1", "g1", "g2", "g2"], ["s", "d", "s", "d", "s"],
-            shorted_dummies=True, tech=tech)),
-        "gallery_mos_row_bias": ("nmos", lambda layout, name: mos_row(
-            layout, name, "nmos", 1.0, 0.5, ["g"] * 5, ["s", "g", "s", "d", "s", "e"], shorted_dummies=True,
-            tech=tech)),
-        "gallery_mos_row_cmfb_pair": ("nmos", lambda layout, name: mos_row(
-            layout, name, "nmos", 1.0, 0.3, ["g1", "g2", "g2", "g3"], ["a", "t1", "b", "t2", "a"],
-            shorted_dummies=True, tech=tech)),
-        "gallery_mos_row_pbias": ("pmos", lambda layout, name: mos_row(
-            layout, name, "pmos", 0.3, 1.3, ["g", "g"], ["a", "s", "b"], shorted_dummies=True, tech=tech)),
-        "gallery_mos_row_pbias_top": ("pmos", lambda layout, name: mos_row(
-            layout, name, "pmos", 0.4, 0.15, ["d"], ["d", "s"], shorted_dummies=True, tech=tech)),
-        "gallery_mos_row_nbias": ("nmos", lambda layout, name: mos_row(
-            layout, name, "nmos", 0.3, 6.0, ["g"], ["d", "s"], shorted_dummies=True, tech=tech)),
-        "gallery_mos_row_nbias_top": ("nmos", lambda layout, name: mos_row(
-            layout, name, "nmos", 0.3, 0.3, ["d"], ["d", "s"], shorted_dummies=True, tech=tech)),
+        "gallery_mos_stack_min": ("nmos", lambda layout, name: mos_stack_min(layout, name, tech)),
         # one finger per unit cannot be centred, so the least 1:1 mirror has two
         "gallery_current_mirror_min": ("nmos", lambda layout, name: current_mirror(
             layout, name, "nmos", n_w, n_l, ratio=(1, 1), fingers_per_unit=2, tech=tech)),
-        "gallery_current_mirror_ota": ("pmos", lambda layout, name: current_mirror(
-            layout, name, "pmos", 0.3, 0.13, ratio=(2, 10), shorted_dummies=True, tech=tech)),
-        "gallery_current_mirror_cmfb": ("pmos", lambda layout, name: current_mirror(
-            layout, name, "pmos", 0.3, 0.3, ratio=(1, 1), fingers_per_unit=2, shorted_dummies=True, tech=tech)),
         # one finger of each device in each of the two rows
         "gallery_differential_pair_min": ("nmos", lambda layout, name: differential_pair(
             layout, name, "nmos", n_w, n_l, fingers=2, style="cross", tech=tech)),
-        "gallery_differential_pair_ota": ("nmos", lambda layout, name: differential_pair(
-            layout, name, "nmos", 1.5, 0.25, fingers=4, style="ABBA", shorted_dummies=True, tech=tech)),
         # LVS needs a device to compare, so each ring holds the least device it
         # can tie, at the least width and the least gap to it
         "gallery_guard_ring_ptap": ("nmos", lambda layout, name: mos_row_min(layout, name, tech), RING_GAP),
         "gallery_guard_ring_ntap": ("pmos", lambda layout, name: mos_row_min(layout, name, tech, "pmos"),
                                     RING_GAP),
     }
+    module, sizes = ota_layout(), load_sizes(sizes_path)
+    for name, group in OTA_CELLS.items():
+        table[name] = ota_cell(module, sizes, tech, group)
+    return table
 
 
 def build_cell(name, tech=None, entry=None):
@@ -106,8 +125,9 @@ def build_cell(name, tech=None, entry=None):
     # supply tracks up to the ring strap on Metal3
     if net in primitive.pins:
         track = max(primitive.pins[net], key=lambda pin: pin.top)
-        x = track.right + STUB / 2 + 0.1
-        draw(top, tech, "Metal2", box(track.right, track.bottom, track.right + STUB + 0.1, track.top))
+        edge = max(track.right, primitive.bbox.right)
+        x = edge + STUB / 2 + 0.1
+        draw(top, tech, "Metal2", box(track.right, track.bottom, edge + STUB + 0.1, track.top))
         via_stack(top, tech, "Metal2", "Metal3", box(x - 0.25, track.bottom, x + 0.25, track.top))
         via_stack(top, tech, "Metal2", "Metal3", box(x - 0.25, strap.bottom, x + 0.25, strap.top))
         wire(top, tech, "Metal3", (x, track.center().y), (x, strap.center().y))
@@ -123,8 +143,11 @@ def build(root=".", names=None, tech=None):
     root = Path(root)
     (root / "gds").mkdir(parents=True, exist_ok=True)
     (root / "netlist").mkdir(parents=True, exist_ok=True)
-    for name in names or cells(tech):
-        layout, spice = build_cell(name, tech)
+    table = cells(tech)
+    for name in names or table:
+        if name not in table:
+            raise DesignError(f"gallery: no cell {name}")
+        layout, spice = build_cell(name, tech, table[name])
         layout.write(str(root / "gds" / f"{name}.gds"))
         (root / "netlist" / f"{name}.spice").write_text(spice)
         print(f"{name}: {root / 'gds' / name}.gds, {root / 'netlist' / name}.spice")

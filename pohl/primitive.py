@@ -22,6 +22,7 @@ class Primitive:
     bbox: db.DBox
     devices: list = field(default_factory=list)     # the device lines alone
     metal3: list = field(default_factory=list)      # jumpers that routing must keep clear of
+    jumpers: dict = field(default_factory=dict)     # net -> its Metal3 jumpers
 
 
 def unique(names):

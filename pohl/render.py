@@ -8,8 +8,12 @@ import tomllib
 from pathlib import Path
 
 from pohl.errors import DesignError
+from pohl.mos import junction
+from pohl.tech import default_tech
 
-PLACEHOLDER = re.compile(r"\{([A-Za-z_]\w*)(?:\.([A-Za-z_]\w*))?\}")
+NET_NAME = r"[A-Za-z_][\w.\[\]<>]*"
+PLACEHOLDER = re.compile(rf"\{{([A-Za-z_]\w*)(?:\.([A-Za-z_]\w*))?(?:\?({NET_NAME}):({NET_NAME}))?\}}")
+FINGER = "finger"
 
 
 def load_sizes(path):
@@ -23,13 +27,18 @@ def load_sizes(path):
 
 
 def device_size(sizes, group, branch=None):
-    """Total width, length and finger count of one device of a group."""
+    """Total width, length and finger count of one device of a group, or of
+    one finger where branch is finger."""
     if group not in sizes:
         raise DesignError(f"sizes has no group [{group}]")
     entry = sizes[group]
     for key in ("w", "l", "fingers"):
         if key not in entry:
             raise DesignError(f"sizes group [{group}] has no {key}")
+    if FINGER in entry.get("units", {}):
+        raise DesignError(f"sizes group [{group}] names a branch {FINGER}, which means one finger")
+    if branch == FINGER:
+        return entry["w"], entry["l"], 1
     units = 1
     if branch is not None:
         if branch not in entry.get("units", {}):
@@ -44,13 +53,48 @@ def device_size(sizes, group, branch=None):
 
 
 def render(topology, sizes):
-    def replace(match):
-        width, length, fingers = device_size(sizes, match.group(1), match.group(2))
-        return f"w={width:.4g}u l={length:.4g}u ng={fingers}"
+    """Netlist text with every placeholder replaced: {group} or
+    {group.branch} by the device's size, {group.finger} by one finger, and
+    {group.branch?odd:even} by the net odd where the device has an odd
+    finger count, else even.
+
+    A device of several fingers becomes one line per finger, as the
+    primitives netlist them, because the kit model of one multi-finger line
+    gives other gate capacitances than the fingers that the extraction
+    returns. Every finger takes the drain and source of half a shared
+    diffusion column, as drawn."""
+    tech = default_tech()
+
+    def parity(match):
+        group, branch, odd, even = match.groups()
+        if odd is None:
+            return match.group(0)
+        if branch == FINGER:
+            raise DesignError(f"placeholder {match.group(0)} asks the parity of one finger")
+        return odd if device_size(sizes, group, branch)[2] % 2 else even
 
     lines = []
     for line in topology.splitlines(keepends=True):
-        lines.append(line if line.lstrip().startswith("*") else PLACEHOLDER.sub(replace, line))
+        if line.lstrip().startswith("*"):
+            lines.append(line)
+            continue
+        line = PLACEHOLDER.sub(parity, line)
+        found = PLACEHOLDER.findall(line)
+        if not found:
+            lines.append(line)
+            continue
+        if len(found) > 1:
+            raise DesignError(f"a line holds more than one size placeholder: {line.strip()}")
+        group, branch = found[0][0], found[0][1] or None
+        width, length, fingers = device_size(sizes, group, branch)
+        finger = width / fingers
+        area, perimeter = junction(tech, finger, length)
+        size = (f"w={finger:.4g}u l={length:.4g}u ng=1 ad={area:.4g}p as={area:.4g}p "
+                f"pd={perimeter:.4g}u ps={perimeter:.4g}u")
+        name, rest = line.split(None, 1)
+        for index in range(fingers):
+            label = name if fingers == 1 else f"{name}_{index + 1}"
+            lines.append(f"{label} " + PLACEHOLDER.sub(lambda match: size, rest))
     return "".join(lines)
 
 

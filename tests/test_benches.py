@@ -1,19 +1,22 @@
 # -----------------------------------------------------------------------------
-# test_benches.py      bench measurements against a behavioural OTA
+# test_benches.py      bench measurements against stand-in OTAs
 # -----------------------------------------------------------------------------
 
+import importlib.util
 import math
 import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-MODEL = ROOT / "tests" / "cases" / "ota_model.sp"
+CASES = ROOT / "tests" / "cases"
+MODEL = CASES / "ota_model.sp"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
@@ -26,7 +29,25 @@ def kit():
     return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
-def run_bench(bench, tmp_path, **params):
+def typical_header():
+    models = kit() / "models"
+    return "\n".join([
+        f".lib {models}/cornerMOSlv.lib mos_tt",
+        f".lib {models}/cornerRES.lib res_typ",
+        f".lib {models}/cornerCAP.lib cap_typ",
+        ".temp 27",
+        ".param vdd=1.2",
+        "",
+    ])
+
+
+def write_spiceinit(folder):
+    osdi = kit() / "osdi"
+    (folder / ".spiceinit").write_text(
+        f"osdi '{osdi}/psp103.osdi'\nosdi '{osdi}/r3_cmc.osdi'\nset num_threads=1\n")
+
+
+def run_bench(bench, tmp_path, deck_params=None, **params):
     """Run a bench on the behavioural OTA at the typical corner; figures by name."""
     model = MODEL.read_text()
     for name, value in params.items():
@@ -34,20 +55,15 @@ def run_bench(bench, tmp_path, **params):
         assert count == 1, f"the model has no parameter {name}"
     (tmp_path / "ota.spice").write_text(model)
 
-    models = kit()
-    (tmp_path / ".spiceinit").write_text(
-        f"osdi '{models}/osdi/psp103.osdi'\nosdi '{models}/osdi/r3_cmc.osdi'\nset num_threads=1\n")
+    write_spiceinit(tmp_path)
     text = (ROOT / "benches" / bench).read_text().replace("$ROOT", str(ROOT))
     title, body = text.split("\n", 1)
-    header = "\n".join([
-        f".lib {models}/models/cornerMOSlv.lib mos_tt",
-        f".lib {models}/models/cornerRES.lib res_typ",
-        f".lib {models}/models/cornerCAP.lib cap_typ",
-        ".temp 27",
-        ".param vdd=1.2",
-        ".include ota.spice",
-    ])
-    (tmp_path / "run.sp").write_text(f"{title}\n{header}\n{body}")
+
+    # A later .param wins, as signoff appends a row's values after the deck.
+    overrides = "".join(f".param {name}={value}\n" for name, value in (deck_params or {}).items())
+    body, count = re.subn(r"(?m)^\.end\s*$", lambda match: overrides + ".end", body)
+    assert count == 1, f"{bench} has no .end"
+    (tmp_path / "run.sp").write_text(f"{title}\n{typical_header()}.include ota.spice\n{body}")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=300)
     figures = {}
@@ -100,12 +116,22 @@ def test_ac_loaded_takes_the_resistor_into_account(tmp_path):
     assert figures["loaded_gain_db"][0] == pytest.approx(20 * math.log10(2 * 0.5e-3 * parallel), abs=0.1)
 
 
-@pytest.mark.parametrize("gcm, pcm", [(1e-3, 300e6), (0.3e-3, 2e9)])
-def test_cmloop_matches_hand_calculation(tmp_path, gcm, pcm):
-    figures = run_bench("cmloop.sp", tmp_path, gcm=gcm, pcm=pcm)
+@pytest.mark.parametrize("p2", [1e9, 3e9])
+def test_ac_mirror_pole_matches_hand_calculation(tmp_path, p2):
+    # A single pole at p2 is 3 dB down at p2 * sqrt(10^0.3 - 1).
+    figures = run_bench("ac.sp", tmp_path, gm_side=0.5e-3, ro=200e3, p2=p2)
+    pole = p2 * math.sqrt(10 ** 0.3 - 1) / 1e6
+    _, ugf, _ = expected_ac(0.5e-3, 200e3, 100e-15, p2)
+    assert figures["mirror_pole_mhz"][0] == pytest.approx(pole, rel=0.01)
+    assert figures["pole_ratio"][0] == pytest.approx(pole / ugf, rel=0.02)
+
+
+@pytest.mark.parametrize("gcm, pcm, load", [(1e-3, 300e6, 100e-15), (0.3e-3, 2e9, 100e-15), (1e-3, 300e6, 60e-15)])
+def test_cmloop_matches_hand_calculation(tmp_path, gcm, pcm, load):
+    figures = run_bench("cmloop.sp", tmp_path, deck_params={"cload": load}, gcm=gcm, pcm=pcm)
     frequency = np.logspace(4, 10, 200001)
     s = 2j * np.pi * frequency
-    loop = gcm * 200e3 / (1 + s * 200e3 * 100e-15) / (1 + s / (2 * np.pi * pcm))
+    loop = gcm * 200e3 / (1 + s * 200e3 * load) / (1 + s / (2 * np.pi * pcm))
     crossing = np.argmax(np.abs(loop) < 1)
     assert figures["cm_gain_db"][0] == pytest.approx(20 * math.log10(gcm * 200e3), abs=0.1)
     assert figures["cm_ugf_mhz"][0] == pytest.approx(frequency[crossing] / 1e6, rel=0.02)
@@ -146,3 +172,166 @@ def test_slew_matches_hand_calculation(tmp_path, iup, idown):
 def test_a_bench_without_the_ota_prints_no_figure(tmp_path):
     figures = run_bench("ac.sp", tmp_path, gm_side="{1/0}")
     assert "gain_db" not in figures or not all(math.isfinite(value) for value in figures["gain_db"])
+
+
+# -----------------------------------------------------------------------------
+# op
+# -----------------------------------------------------------------------------
+
+def load_op():
+    spec = importlib.util.spec_from_file_location("op_bench", ROOT / "benches" / "op.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+op = load_op()
+
+FINGERS = {
+    "mirror_out_a":   ["x2", "x3", "x4"],
+    "mirror_diode_a": ["x1"],
+    "mirror_out_b":   ["x9"],
+    "mirror_diode_b": ["x7", "x8"],
+    "steered_a":      ["x11"],
+    "sink_a":         ["x11", "x12", "x13", "x14"],
+    "steered_b":      ["x17", "x18", "x19"],
+    "sink_b":         ["x17", "x18", "x19", "x20"],
+    "load_cs":        ["x21", "x22"],
+    "load_cv":        ["x23"],
+}
+
+
+def run_op(tmp_path, netlist, header=None):
+    """Run op.py by hand as the sizing does; exit code, figures and complaint."""
+    write_spiceinit(tmp_path)
+    (tmp_path / "header.spice").write_text(typical_header() if header is None else header)
+    environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(tmp_path), PDK="ihp-sg13g2")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "op.py")], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return result.returncode, figures, result.stderr
+
+
+def test_op_classes_sum_every_finger():
+    assert op.classify(op.read_devices(CASES / "op_fingers.spice")) == FINGERS
+
+
+def test_op_classes_of_a_netlist_without_diode_cascodes():
+    devices = op.read_devices(CASES / "op_uncascoded.spice")
+    counts = {name: sum(rule.holds(device) for device in devices) for name, rule in op.CLASSES.items()}
+    assert counts == {"mirror_out_a": 3, "mirror_diode_a": 0, "mirror_out_b": 1, "mirror_diode_b": 0,
+                      "steered_a": 1, "sink_a": 4, "steered_b": 3, "sink_b": 4, "load_cs": 2, "load_cv": 1}
+    with pytest.raises(op.BenchError, match="no device in class mirror_diode_a, mirror_diode_b"):
+        op.classify(devices)
+
+
+@pytest.mark.parametrize("line", [
+    "X2 qa d1a vdd sg13_lv_pmos w=1u l=0.5u",
+    "X2 qa d1a vdd vdd sg13_lv_pmos w=1u 0.5u",
+    "X2 qa d1a vdd vdd sg13_lv_pmos w= l=0.5u",
+    "X2 qa d1a vdd vdd nokit_pmos w=1u l=0.5u",
+    "X2",
+])
+def test_op_garbled_device_line_fails(line):
+    with pytest.raises(op.BenchError, match="device line not understood"):
+        op.parse_device(line)
+
+
+def test_op_device_line_reads_names_in_lower_case():
+    device = op.parse_device("XM2A  QA  d1a  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=2 $ diode")
+    assert device == op.Device("xm2a", "qa", "d1a", "vdd", "vdd", "sg13_lv_pmos")
+    assert device.kind == "pmos"
+
+
+def test_op_garbled_or_missing_netlist_fails(tmp_path):
+    with pytest.raises(op.BenchError, match="not a kit MOS with four nets: X2 qa d1a vdd sg13_lv_pmos"):
+        op.read_devices(CASES / "op_garbled.spice")
+    with pytest.raises(op.BenchError, match="is missing"):
+        op.read_devices(tmp_path / "none.spice")
+    with pytest.raises(op.BenchError, match="no subcircuit ota"):
+        op.read_devices(ROOT / "benches" / "ac.sp")
+
+
+@pytest.mark.parametrize("out, diode", [(5e-6, 1e-6), (1e-6, 5e-6)])
+def test_op_ratio_arithmetic(out, diode):
+    current = {"mirror_out_a": out, "mirror_diode_a": diode, "mirror_out_b": diode, "mirror_diode_b": out,
+               "steered_a": diode, "sink_a": out + diode, "steered_b": out, "sink_b": out + diode,
+               "load_cs": out, "load_cv": diode}
+    figures = op.ratios(current)
+    assert figures["mirror_ratio_a"] == pytest.approx(out / diode)
+    assert figures["mirror_ratio_b"] == pytest.approx(diode / out)
+    assert figures["steer_share_a"] == pytest.approx(diode / (out + diode))
+    assert figures["steer_share_b"] == pytest.approx(out / (out + diode))
+    assert figures["cmfb_position"] == pytest.approx(out / (out + diode))
+
+
+@pytest.mark.parametrize("diode", [0.0, float("nan")])
+def test_op_ratio_without_current_fails(diode):
+    current = dict.fromkeys(op.CLASSES, 1e-6) | {"mirror_diode_a": diode}
+    with pytest.raises(op.BenchError, match="mirror_ratio_a cannot be formed"):
+        op.ratios(current)
+
+
+def test_op_class_current_needs_every_finger():
+    assert op.class_currents({"load_cs": ["x1", "x2"]}, {"x1": 1e-6, "x2": 3e-6}) == {"load_cs": 4e-6}
+    with pytest.raises(op.BenchError, match="no ids for x2"):
+        op.class_currents({"load_cs": ["x1", "x2"]}, {"x1": 1e-6})
+
+
+def test_op_output_without_a_figure_fails():
+    text = "@n.xdut.x1.nsg13_lv_pmos[ids] = 2.0e-06\n@n.xother.x1.nsg13_lv_pmos[ids] = 9.0e-06\ntail_v = 0.2\n"
+    currents, figures = op.read_output(text, "xdut", ["tail_v"])
+    assert currents == {"x1": 2e-6} and figures == {"tail_v": [0.2]}
+    with pytest.raises(op.BenchError, match="printed no outcm_v"):
+        op.read_output(text, "xdut", ["tail_v", "outcm_v"])
+    with pytest.raises(op.BenchError, match="tail_v is nan"):
+        op.read_output("tail_v = nan\n", "xdut", ["tail_v"])
+
+
+def test_op_ngspice_error_fails(tmp_path):
+    write_spiceinit(tmp_path)
+    deck = "* probe of a device that is not there\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint @n.x9.nsg13_lv_pmos[ids]\n.endc\n.end\n"
+    with pytest.raises(op.BenchError, match="ngspice: .*no such device"):
+        op.simulate(tmp_path, "probe", deck)
+
+
+@pytest.mark.parametrize("swap, position", [(False, 2 / 3), (True, 1 / 3)])
+def test_op_bench_on_known_fingers(tmp_path, swap, position):
+    netlist = CASES / "op_fingers.spice"
+    if swap:
+        swapped = re.sub(r"\b(cs|cv)\b", lambda match: {"cs": "cv", "cv": "cs"}[match[1]], netlist.read_text())
+        netlist = tmp_path / "op_fingers_swapped.spice"
+        netlist.write_text(swapped)
+    code, figures, complaint = run_op(tmp_path, netlist)
+    assert code == 0, complaint
+    for name in ("tail_v", "mirror_vds_v", "cascode_vds_v", "sink_vds_v", "outcm_v", "rppd_cold_ratio", "rppd_hot_ratio"):
+        assert len(figures[name]) == 1
+    assert figures["mirror_ratio_a"][0] == pytest.approx(3, rel=1e-3)
+    assert figures["mirror_ratio_b"][0] == pytest.approx(0.5, rel=1e-3)
+    assert figures["steer_share_a"][0] == pytest.approx(0.25, rel=1e-3)
+    assert figures["steer_share_b"][0] == pytest.approx(0.75, rel=1e-3)
+    assert figures["cmfb_position"][0] == pytest.approx(position, rel=1e-3)
+
+
+@pytest.mark.parametrize("netlist, header, complaint", [
+    ("op_uncascoded.spice", None, "no device in class mirror_diode_a"),
+    ("op_garbled.spice", None, "device line not understood"),
+    ("none.spice", None, "is missing"),
+    ("op_fingers.spice", "* no models\n", "ngspice"),
+])
+def test_op_bench_fails_without_figures(tmp_path, netlist, header, complaint):
+    code, figures, text = run_op(tmp_path, CASES / netlist, header)
+    assert code != 0 and not figures
+    assert complaint in text
+
+
+def test_op_bench_needs_its_environment(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "op.py")], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 and "SIGNOFF_HEADER is not set" in result.stderr

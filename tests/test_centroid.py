@@ -4,7 +4,7 @@
 
 import pytest
 
-from pohl.centroid import DUMMY, SOURCE, arrange, centroids, interleave
+from pohl.centroid import DUMMY, OUTER, SOURCE, arrange, centroids, interleave
 from pohl.errors import DesignError
 
 
@@ -25,11 +25,18 @@ def check_legal(row):
 
 
 def check_dummies(row, dummies):
+    """Dummies at both ends, outside them only the supply."""
     assert row.fingers[:dummies] == [DUMMY] * dummies
     assert row.fingers[-dummies:] == [DUMMY] * dummies
     assert DUMMY not in row.fingers[dummies:-dummies]
-    assert row.diffusions[:dummies + 1] == [row.diffusions[dummies]] * (dummies + 1)
-    assert row.diffusions[-dummies - 1:] == [row.diffusions[-dummies - 1]] * (dummies + 1)
+    assert row.diffusions[:dummies] == [OUTER] * dummies
+    assert row.diffusions[-dummies:] == [OUTER] * dummies
+    assert OUTER not in row.diffusions[dummies:-dummies]
+
+
+def ends(row):
+    """Diffusions next to the end dummies."""
+    return row.diffusions[1], row.diffusions[-2]
 
 
 # -----------------------------------------------------------------------------
@@ -92,6 +99,50 @@ def test_three_odd_halves_fail_in_both_forms():
         with pytest.raises(DesignError, match="counts A=2, B=2, C=2 cannot be centred"):
             arrange({"A": 2, "B": 2, "C": 2}, rows=rows)
     assert arrange({"A": 2, "B": 2, "C": 4}, rows=1)
+
+
+# -----------------------------------------------------------------------------
+# Rows that end on drains
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("counts", [{"in": 2, "out": 10}, {"in": 4, "out": 20}, {"in": 4, "out": 10},
+                                    {"in": 8, "out": 20}])
+def test_one_row_ends_on_the_larger_device(counts):
+    row = arrange(counts, rows=1, drain_ends=True)[0]
+    check_legal(row)
+    check_dummies(row, 1)
+    assert ends(row) == ("out", "out")
+    assert row.fingers == row.fingers[::-1]
+
+
+@pytest.mark.parametrize("counts, end", [({"a": 10, "b": 2}, "a"), ({"a": 2, "b": 10}, "b")])
+def test_drain_end_is_the_larger_device_in_both_orders(counts, end):
+    assert ends(arrange(counts, rows=1, drain_ends=True)[0]) == (end, end)
+
+
+def test_source_ends_where_drains_are_not_asked():
+    assert ends(arrange({"in": 4, "out": 10}, rows=1)[0]) == (SOURCE, SOURCE)
+    assert ends(arrange({"in": 4, "out": 10}, rows=1, drain_ends=True)[0]) == ("out", "out")
+
+
+@pytest.mark.parametrize("count", [2, 4, 6, 8, 10, 12])
+def test_two_rows_end_on_drains_at_every_count(count):
+    pattern = arrange({"a": count, "b": count}, rows=2, drain_ends=True)
+    for row in pattern:
+        check_legal(row)
+        check_dummies(row, 1)
+    # the end dummies see each drain twice, whatever the count
+    assert sorted(ends(pattern[0]) + ends(pattern[1])) == ["a", "a", "b", "b"]
+    for device in ("a", "b"):
+        assert sum(row.fingers.count(device) for row in pattern) == count
+    for x, y in centroids(pattern).values():
+        assert x == pytest.approx(0) and y == pytest.approx(0)
+
+
+@pytest.mark.parametrize("counts", [{"a": 4, "b": 2}, {"a": 2, "b": 4}, {"a": 3, "b": 3}, {"a": 2, "b": 2, "c": 2}])
+def test_two_drain_ended_rows_need_two_equal_even_counts(counts):
+    with pytest.raises(DesignError, match="cannot be centred in two rows ending on drains"):
+        arrange(counts, rows=2, drain_ends=True)
 
 
 def test_interleave_spreads_units():

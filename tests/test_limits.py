@@ -7,7 +7,7 @@ import pytest
 
 from conftest import edit_rules, region
 from pohl.errors import DesignError
-from pohl.mos import current_mirror, differential_pair, limits, mos_row
+from pohl.mos import current_mirror, differential_pair, limits, mos_row, mos_stack
 from pohl.ring import guard_ring, ring_limits
 from pohl.tech import Tech
 
@@ -124,6 +124,48 @@ def test_one_dummy_is_enough(layout, tech):
     assert row(layout, tech, dummies=1)
     assert current_mirror(layout, "m", "nmos", 0.5, 0.2, ratio=(1, 1), fingers_per_unit=2, dummies=1, tech=tech)
     assert differential_pair(layout, "p", "nmos", 0.5, 0.2, 2, dummies=1, tech=tech)
+
+
+# -----------------------------------------------------------------------------
+# Source and drain on one net
+# -----------------------------------------------------------------------------
+
+def test_source_and_drain_on_one_signal_net(layout, tech):
+    with pytest.raises(DesignError, match="finger 1 of row 0 has source and drain on the signal net d"):
+        row(layout, tech, gates=["g"], diffusions=["d", "d"])
+    assert row(layout, tech, gates=["g"], diffusions=["vss", "vss"])
+
+
+# -----------------------------------------------------------------------------
+# Stack rows
+# -----------------------------------------------------------------------------
+
+def stack_row(**change):
+    spec = dict(gates=[None, "g", None], diffusions=["vss", "d", "s", "vss"], w=0.5, l=0.2)
+    spec.update(change)
+    return spec
+
+
+@pytest.mark.parametrize("spec, message", [
+    (stack_row(gates=[None, "g", "g"], diffusions=["vss", "d", "s", "d"]), "must begin and end with a dummy on vss"),
+    (stack_row(diffusions=["d", "d", "s", "vss"]), "must begin and end with a dummy on vss"),
+    (stack_row(gates=[None, None]), "needs a gate between two end dummies"),
+    (stack_row(diffusions=["vss", "d", "vss"]), "has 3 gates, so it needs 4 diffusions"),
+    (stack_row(w=0.145), r"w = 0.145 um is below the minimum 0.15 um"),
+    (stack_row(flipped=True), "takes only"),
+    ({"gates": [None, "g", None]}, "needs gates, diffusions, w and l"),
+])
+def test_bad_stack_row(layout, tech, spec, message):
+    with pytest.raises(DesignError, match=message):
+        mos_stack(layout, "stack", "nmos", [spec], tech=tech)
+
+
+def test_stack_needs_rows(layout, tech):
+    with pytest.raises(DesignError, match="needs at least 1 row"):
+        mos_stack(layout, "stack", "nmos", [], tech=tech)
+    with pytest.raises(DesignError, match="device = 'jfet' is not nmos or pmos"):
+        mos_stack(layout, "stack", "jfet", [stack_row()], tech=tech)
+    assert mos_stack(layout, "stack", "nmos", [stack_row()], tech=tech)
 
 
 # -----------------------------------------------------------------------------

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, covered, devices, region
-from pohl.mos import SUPPLY, current_mirror, differential_pair, mos_row
+from pohl.mos import SUPPLY, current_mirror, differential_pair, geometry, mos_row, mos_stack
 from pohl.primitive import MODELS
 from pohl.ring import guard_ring, ring_limits
 
@@ -30,11 +30,16 @@ def check_common(primitive, tech, case, rows, active):
         assert (body, model) == (bulk, MODELS[case["device"]])
         assert (w, l) == pytest.approx((case["w"], case["l"]))
 
+    # each end dummy lies between the supply and the row, gated by the supply
     length = len(parsed) // rows
     for start in range(0, len(parsed), length):
         row = parsed[start:start + length]
-        for drain, gate, source, *_ in row[:dummies] + row[-dummies:]:
-            assert gate == off_net and drain == source
+        for drain, gate, source, *_ in row[:dummies]:
+            assert gate == off_net and drain == off_net
+        for drain, gate, source, *_ in row[-dummies:]:
+            assert gate == off_net and source == off_net
+    for drain, gate, source, *_ in parsed:
+        assert drain != source or drain in (off_net, bulk), f"{drain} is both source and drain"
 
     lines = primitive.spice.strip().splitlines()
     assert f".subckt {primitive.cell.name} {' '.join(primitive.ports)}" in lines
@@ -91,11 +96,78 @@ def test_mos_row_gate_count_per_finger(layout, tech):
     assert primitive.ports == ["a", "b", "x", "y", "vss"]
 
 
-def test_shorted_dummies_share_one_net(layout, tech):
-    primitive = mos_row(layout, "row", "nmos", 0.5, 0.2, ["g"], ["d", "s"], shorted_dummies=True, tech=tech)
+def test_end_dummies_sit_between_the_row_and_the_supply(layout, tech):
+    primitive = mos_row(layout, "row", "nmos", 0.5, 0.2, ["g"], ["d", "s"], tech=tech)
     parsed = devices(primitive)
-    assert parsed[0][:3] == ("d", "d", "d") and parsed[-1][:3] == ("s", "s", "s")
+    assert parsed[0][:3] == ("vss", "vss", "d") and parsed[-1][:3] == ("s", "vss", "vss")
     assert primitive.ports == ["g", "d", "s", "vss"]
+
+    # the dummy gates are tied on Metal1, so vss has no gate track
+    active = region(primitive.cell, tech, "Activ").bbox().to_dtype(layout.dbu)
+    assert all(pin.top < active.bottom for pin in primitive.pins["vss"])
+
+
+def test_row_ending_on_the_supply_has_shorted_supply_dummies(layout, tech):
+    parsed = devices(mos_row(layout, "row", "nmos", 0.5, 0.2, ["g", "g"], ["vss", "d", "vss"], tech=tech))
+    assert parsed[0][:3] == parsed[-1][:3] == ("vss", "vss", "vss")
+
+
+def test_poly_bar_joins_a_run_of_gates(layout, tech):
+    primitive = mos_row(layout, "row", "nmos", 0.5, 0.3, ["g"] * 4, ["s", "d", "s", "d", "s"], bars=("g",),
+                        tech=tech)
+    polys = region(primitive.cell, tech, "GatPoly").merged()
+    assert polys.count() == 1 + 2
+    active = region(primitive.cell, tech, "Activ").bbox().to_dtype(layout.dbu)
+    gate_vias = [box for box in region(primitive.cell, tech, "Via1").each()
+                 if box.bbox().to_dtype(layout.dbu).bottom > active.top]
+    assert len(gate_vias) == 1
+    assert len(primitive.pins["g"]) == 1
+
+
+@pytest.mark.parametrize("target, finger", [(-10.0, 0), (10.0, 3)])
+def test_bar_landing_follows_its_target(layout, tech, target, finger):
+    row = dict(gates=[None, "g", "g", "g", "g", None], diffusions=["vss", "s", "d", "s", "d", "s", "vss"],
+               w=0.5, l=0.3, bars=("g",), landing={"g": target})
+    primitive = mos_stack(layout, "stack", "nmos", [row], tech=tech)
+    pitch = geometry(tech, 0.5, 0.3)["pitch"]
+    pin = primitive.pins["g"][0]
+    assert abs(pin.center().x - (finger + 1.5) * pitch) < pitch / 2
+
+
+# -----------------------------------------------------------------------------
+# Stack
+# -----------------------------------------------------------------------------
+
+def facing_rows(**change):
+    lower = dict(gates=[None, "m", "m", None], diffusions=["vdd", "p", "vdd", "p", "vdd"], w=0.5, l=0.13,
+                 flip=True, order=("vdd", "p"))
+    upper = dict(gates=[None, "c", "c", None], diffusions=["vdd", "p", "o", "p", "vdd"], w=0.8, l=0.2,
+                 order=("vdd", "o", "p"))
+    upper.update(change)
+    return [lower, upper]
+
+
+def test_stack_rows_keep_their_own_sizes(layout, tech):
+    primitive = mos_stack(layout, "stack", "pmos", facing_rows(), tech=tech)
+    parsed = devices(primitive)
+    assert [(w, l) for *_, w, l in parsed] == [(0.5, 0.13)] * 4 + [(0.8, 0.2)] * 4
+    assert primitive.ports == ["m", "c", "vdd", "p", "o"]
+    assert len(region(primitive.cell, tech, "Activ").merged()) == 2
+
+
+def test_facing_rows_share_the_track_of_their_common_net(layout, tech):
+    primitive = mos_stack(layout, "stack", "pmos", facing_rows(), tech=tech)
+    actives = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in
+                      region(primitive.cell, tech, "Activ").merged().each()), key=lambda box: box.bottom)
+    assert len(primitive.pins["p"]) == 1
+    pin = primitive.pins["p"][0]
+    assert actives[0].top < pin.bottom and pin.top < actives[1].bottom
+    assert "p" not in primitive.jumpers
+
+
+def test_rows_that_do_not_face_are_joined_by_a_jumper(layout, tech):
+    primitive = mos_stack(layout, "stack", "pmos", facing_rows(flip=True), tech=tech)
+    assert len(primitive.pins["p"]) == 2 and len(primitive.jumpers["p"]) == 1
 
 
 # -----------------------------------------------------------------------------
@@ -129,6 +201,13 @@ def test_mirror_of_the_ota_is_one_row(layout, tech):
     drains = [row[0] if row[0] != "vdd" else row[2] for row in devices(primitive)[1:-1]]
     assert drains == ["out"] * 5 + ["in"] * 2 + ["out"] * 5
     assert len(region(primitive.cell, tech, "Activ").merged()) == 1
+
+
+@pytest.mark.parametrize("diode", [2, 4])
+def test_mirror_ending_on_its_output(layout, tech, diode):
+    parsed = devices(current_mirror(layout, "mirror", "pmos", 0.5, 0.13, ratio=(diode, 10), drain_ends=True,
+                                    tech=tech))
+    assert parsed[0][:3] == ("vdd", "vdd", "out") and parsed[-1][:3] == ("out", "vdd", "vdd")
 
 
 # -----------------------------------------------------------------------------
@@ -199,3 +278,18 @@ def test_guard_ring(layout, tech, tap, size, width):
 def test_ring_net_given_by_caller(layout, tech):
     ring = guard_ring(layout, "ring", "ntap", db.DBox(0, 0, 4, 4), net="vdda", tech=tech)
     assert ring.ports == ["vdda"] and ".subckt ring vdda" in ring.spice
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 6])
+def test_drain_ended_pair_keeps_its_end_dummies(layout, tech, fingers):
+    primitive = differential_pair(layout, "pair", "nmos", 0.5, 0.2, fingers, style="cross", drain_ends=True,
+                                  flip=True, tech=tech)
+    parsed = devices(primitive)
+    ends = sorted(drain if gate == "vss" and source == "vss" else source
+                  for drain, gate, source, *_ in parsed if gate == "vss")
+    assert ends == ["da", "da", "db", "db"]
+
+    # flipped rows put the drain tracks above their actives
+    top_active = max(polygon.bbox().to_dtype(layout.dbu).top
+                     for polygon in region(primitive.cell, tech, "Activ").merged().each())
+    assert max(pin.top for pin in primitive.pins["da"]) > top_active

@@ -2,14 +2,14 @@
 # missing_guard_ring.py      deliberate test bug: drops a PMOS ntap ring
 # -----------------------------------------------------------------------------
 # Deliberate test bug. signoff runs this in a copy of the project after the
-# build; it deletes the ntap ring of the first PMOS output group from the OTA
-# layout, so that group's n-well has no tie and lvs must fail.
+# build; it deletes the ntap ring of the mirror node from the OTA layout, so
+# that the n-well of the mirrors and cascodes has no tie and lvs must fail.
 
 import sys
 
 import klayout.db as db
 
-RING = "ota_ring_pcas_a"
+RING = "ota_ring_mirror"
 
 
 def main(argv):

@@ -19,9 +19,11 @@ Two commands do all of the set-up on a fresh machine, from the project's root:
     make          # builds every layout and netlist from source into build/
     make test     # builds, then runs the unit tests (pytest)
 
-`make` needs a Python 3.11 or newer with `klayout` and `numpy`, given as
-`PYTHON=...` or through `$PYTHON_EXE`. `make test` also needs `pytest`.
-`pip install -e '.[test]'` installs the package and both.
+`make` needs a Python 3.11 or newer with `klayout`, `numpy` and `scipy`, given
+as `PYTHON=...` or through `$PYTHON_EXE`. `make test` also needs `pytest`, and
+runs a short sizing run at one corner and the agreement of the OTA schematic
+with its extraction after the unit tests. `pip install -e '.[test]'` installs
+the packages.
 
 ## 2 Tools
 
@@ -43,6 +45,13 @@ runs `signoff run signoff/integrator.toml` and fails when sign-off fails. It
 prints the time of each stage. After a sign-off run, `make doc` writes the
 tables and the layout picture of the OTA datasheet in `doc/`.
 
+The OTA is sized by `make size`, a differential evolution over batch ngspice
+runs of the project's benches at the six corners, on the schematic with the
+wiring capacitance of the last extraction (`blocks/ota/wiring.csv`, written by
+`make wiring`). `make agreement` compares that schematic with the extracted
+netlist at one corner. The method and the runs are described in
+`doc/sizing.rst`.
+
 ## 3 Layout of the repository
 
 The folders are listed below.
@@ -50,7 +59,8 @@ The folders are listed below.
 | Path | Contents |
 |---|---|
 | `pohl/` | the library: kit rules, primitives, routing helpers, gallery, renderer |
-| `blocks/ota/` | OTA topology (SPICE), `sizes.toml` and layout generator |
+| `blocks/ota/` | OTA topology (SPICE), `sizes.toml`, wiring table and layout generator |
+| `sizing/` | batch ngspice sizing of the OTA, wiring table, agreement check, report |
 | `benches/` | ngspice benches (`ac`, `slew`, `swing`, `op`, `cmloop`) and their shared ideal bias |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `tests/` | pytest tests, own inputs in `cases/`, planted faults in `faults/` |
