@@ -65,7 +65,7 @@ Clp    outp   0      100f
 Cln    outn   0      100f
 
 .control
-dc Vid -20m 20m 0.02m
+dc Vid -8m 8m 0.02m
 let vod  = v(soutp) - v(soutn)
 let gain = deriv(vod)
 let half = maximum(gain) / 2

@@ -6,8 +6,8 @@ POHL RC Integrator Design Review
 =======
 
 This table follows every finding of the design review of the architecture,
-and of a second review of the plan, through to the fix and to the test or run
-that covers it. A finding whose part belongs to a later release step says so,
+of a second review of the plan and of the review of the OTA revision, through
+to the fix and to the test or run that covers it. A finding whose part belongs to a later release step says so,
 and its row stays open in the pending list of the sign-off configuration.
 Figures are from the sign-off run named in the OTA datasheet, section 4, on
 the extracted ``ota``, unless a row names another run.
@@ -161,10 +161,70 @@ shows it, and its state is given below.
        bench that starts from the forced zero-current state with VDD
        settled, are in the pending row of ``bias``.
 
-4 Findings of This Release
-==========================
+4 Findings of the OTA Revision Review
+=====================================
 
-Four faults were found while the OTA was brought through sign-off.
+The seven findings of the review of the OTA revision are listed below with
+their state in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - At the full 1:5 ratio the mirror pole sits at or below the unity gain.
+     - serious
+     - Each diode load carries its own cascode, so the ratio is 1:5 at every
+       corner; the pole ratio is a sizing penalty (at least 1.5).
+     - @@F16@@
+   * - 17
+     - The common-mode margin read about 20 deg higher on the schematic than
+       on the extraction.
+     - serious
+     - Schematic with the wiring table, every finger and dummy on its own
+       line with its drawn junctions, ``pre_layout=0``; ``cm_phase_margin``
+       binding at 100 fF and at the integrator's 60 fF.
+     - @@F17@@
+   * - 18
+     - The steered sinks cannot absorb the spread of the output current.
+     - serious
+     - The fixed sinks are copies of the bias unit that draws the tail, so
+       they follow the mirror; the ``op`` bench reports the steered share and
+       the CMFB position.
+     - @@F18@@
+   * - 19
+     - The sizing could pick a bias law that no circuit produces.
+     - serious
+     - The benches keep the T/R law; no other law was offered.
+     - Sizing report, section 3.
+   * - 20
+     - The ``hot`` current is already at the limit.
+     - moderate
+     - The cost counts ``ibias`` and a quarter of the reference at ``hot``.
+     - @@F20@@
+   * - 21
+     - The CI budget table runs past 50 minutes.
+     - moderate
+     - Stage times in the CI log; estimates from measured times.
+     - @@F21@@
+   * - 22
+     - The compact mirror row could not be drawn as first written.
+     - minor
+     - The mirror and cascode rows of both sides share one ``ntap`` ring on
+       the pair's ``ptap`` ring, with one Metal2 strap for each of ``d1a``
+       and ``d1b``.
+     - @@F22@@
+
+5 Findings of the First OTA Layout
+==================================
+
+Four faults were found while the first OTA layout was brought through
+sign-off. The third and fourth were fixed by the revision of section 4.
 
 On the ``slew`` bench at ``cold``, the extracted OTA latched with both outputs
 at ``vss`` once its outputs and summing nodes were released from ``vcm``. The

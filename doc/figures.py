@@ -11,16 +11,21 @@ import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sizing.report import rst_table  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "signoff" / "integrator"
 CORNERS = ["typical", "slow", "fast", "hot", "cold", "heavy"]
 
 # Rows and bench figures of the OTA, in datasheet order
-ROWS = ["dc_gain", "unity_gain", "phase_margin", "output_swing", "tail_headroom", "slew_rise", "slew_fall",
-        "cm_phase_margin", "loaded_gain"]
-FIGURES = [("ac", "idd_ua", "uA"), ("op", "mirror_vds_v", "V"),
-           ("op", "cascode_vds_v", "V"), ("op", "outcm_v", "V"), ("op", "rppd_cold_ratio", ""),
-           ("op", "rppd_hot_ratio", "")]
+ROWS = ["dc_gain", "unity_gain", "phase_margin", "cm_phase_margin", "output_swing", "tail_headroom",
+        "slew_rise", "slew_fall", "loaded_gain"]
+FIGURES = [("ac", "idd_ua", "uA"), ("ac", "mirror_pole_mhz", "MHz"), ("ac", "pole_ratio", ""),
+           ("op", "mirror_ratio_a", ""), ("op", "mirror_ratio_b", ""), ("op", "steer_share_a", ""),
+           ("op", "cmfb_position", ""), ("op", "mirror_vds_v", "V"), ("op", "cascode_vds_v", "V"),
+           ("op", "outcm_v", "V"), ("op", "rppd_cold_ratio", ""), ("op", "rppd_hot_ratio", "")]
 
 
 def limits():
@@ -59,8 +64,10 @@ def values(path, specs):
 def bench_figure(bench, name):
     result = {}
     for corner in CORNERS:
-        log = RUN / "spec" / bench / corner / "run.log"
-        if not log.is_file():
+        # a deck bench logs to run.log, a command bench to command.log
+        logs = [RUN / "spec" / bench / corner / name for name in ("run.log", "command.log")]
+        log = next((path for path in logs if path.is_file()), None)
+        if log is None:
             continue
         for line in log.read_text().splitlines():
             if line.startswith(f"{name} = "):
@@ -82,14 +89,6 @@ def wiring(netlist, nets):
     return totals
 
 
-def rst_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    return "\n".join(lines + [rule])
-
-
 def figures_rst(commit, stamp):
     specs = limits()
     table = values(RUN / "spec" / "values.csv", specs)
@@ -108,7 +107,7 @@ def figures_rst(commit, stamp):
         rows.append([f"{bench}.{name}", "", unit] + [f"{result[c]:.4g}" if c in result else "-" for c in CORNERS]
                     + [""])
 
-    nets = ["d1a", "d1b", "outp", "outn", "pp", "pn", "tail", "cmfb"]
+    nets = ["d1a", "d1b", "qa", "qb", "pp", "pn", "outp", "outn", "tail", "cmfb", "cs", "cv"]
     caps = wiring(RUN / "netlists" / "ota.spice", nets)
     wiring_table = rst_table(["Net"] + nets, [["Wiring (fF)"] + [f"{caps[net]:.1f}" for net in nets]])
 

@@ -26,15 +26,24 @@ def load_sizes(path):
         raise DesignError(f"sizes file {path} is garbled: {error}") from error
 
 
-def device_size(sizes, group, branch=None):
-    """Total width, length and finger count of one device of a group, or of
-    one finger where branch is finger."""
+def group_entry(sizes, group):
+    """One group of sizes.toml, with its finger width, length and count."""
     if group not in sizes:
         raise DesignError(f"sizes has no group [{group}]")
     entry = sizes[group]
     for key in ("w", "l", "fingers"):
         if key not in entry:
             raise DesignError(f"sizes group [{group}] has no {key}")
+    fingers = entry["fingers"]
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise DesignError(f"sizes group [{group}] fingers = {fingers!r} is not a whole number of at least 1")
+    return entry
+
+
+def device_size(sizes, group, branch=None):
+    """Total width, length and finger count of one device of a group, or of
+    one finger where branch is finger."""
+    entry = group_entry(sizes, group)
     if FINGER in entry.get("units", {}):
         raise DesignError(f"sizes group [{group}] names a branch {FINGER}, which means one finger")
     if branch == FINGER:

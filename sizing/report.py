@@ -64,7 +64,9 @@ def signoff_figures(folder=SIGNOFF):
     figures = {}
     for bench in ("ac", "cmloop", "swing", "op"):
         for corner in CORNERS:
-            runs = sorted((Path(folder) / bench).glob(f"{corner}*/run.log"))
+            # a deck bench logs to run.log, a command bench to command.log
+            runs = sorted((Path(folder) / bench).glob(f"{corner}*/run.log")) or \
+                sorted((Path(folder) / bench).glob(f"{corner}*/command.log"))
             for log in runs:
                 for name, values in parse(log.read_text(), bench).items():
                     figures.setdefault(corner, {}).setdefault(f"{bench}.{name}", []).extend(values)

@@ -7,6 +7,7 @@ import csv
 import json
 import math
 import multiprocessing
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -118,10 +119,8 @@ def search(evaluations, seed, workers, corner_names, name, popsize=1, sizes=SIZE
         raise SizingError(f"unknown corner {', '.join(unknown)}")
     base = load_sizes(sizes)
     output = OUTPUT / name
-    if output.exists():
-        for path in sorted(output.rglob("*"), reverse=True):
-            path.unlink() if path.is_file() else path.rmdir()
-    output.mkdir(parents=True)
+    shutil.rmtree(output, ignore_errors=True)
+    output.mkdir(parents=True, exist_ok=True)
     settings = dict(base=base, corners=[corners[corner] for corner in corner_names],
                     wiring=read_table(wiring), output=str(output))
 

@@ -106,7 +106,8 @@ def dump(sizes):
             elif isinstance(value, str):
                 text = f'"{value}"'
             elif isinstance(value, float):
-                text = f"{value:.2f}"
+                text = f"{value:.4f}".rstrip("0")
+                text += "0" if text.endswith(".") else ""
             else:
                 text = str(value)
             lines.append(f"{key:<7s} = {text}")

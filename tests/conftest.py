@@ -5,12 +5,14 @@
 import json
 import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from pohl.tech import KIT, LAYER_FILE, RULE_FILE, default_tech
+from sizing.space import dump
 
 CASES = Path(__file__).parent / "cases"
 DEVICE = re.compile(r"^XM(\d+) (\S+) (\S+) (\S+) (\S+) (\S+) w=([\d.]+)u l=([\d.]+)u ng=1$")
@@ -56,6 +58,22 @@ def devices(primitive):
         drain, gate, source, bulk, model, w, l = match.groups()[1:]
         parsed.append((drain, gate, source, bulk, model, float(w), float(l)))
     return parsed
+
+
+def write_sizes(path, base, drop=(), **groups):
+    """A copy of a sizes file with some entries of some groups changed and the
+    groups in drop left out; a units table is merged, not replaced."""
+    sizes = tomllib.loads(Path(base).read_text())
+    for group in drop:
+        del sizes[group]
+    for group, values in groups.items():
+        for key, value in values.items():
+            if isinstance(value, dict):
+                sizes[group].setdefault(key, {}).update(value)
+            else:
+                sizes[group][key] = value
+    path.write_text(dump(sizes))
+    return path
 
 
 def region(cell, tech, name):

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import region
+from conftest import region, write_sizes
 from pohl.errors import DesignError
 from pohl.gallery import build, build_cell, cells
 from pohl.tech import default_tech
@@ -72,22 +72,7 @@ def test_netlist_bulk_on_the_supply(tech):
 
 
 def sizes_file(tmp_path, **groups):
-    text = (ROOT / "blocks" / "ota" / "sizes.toml").read_text()
-    sizes = tomllib.loads(text)
-    for group, values in groups.items():
-        sizes[group].update(values)
-    lines = []
-    for group, values in sizes.items():
-        lines.append(f"[{group}]")
-        for key, value in values.items():
-            if isinstance(value, dict):
-                value = "{ " + ", ".join(f"{name} = {number}" for name, number in value.items()) + " }"
-            elif isinstance(value, str):
-                value = f'"{value}"'
-            lines.append(f"{key} = {value}")
-    path = tmp_path / "sizes.toml"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_sizes(tmp_path / "sizes.toml", ROOT / "blocks" / "ota" / "sizes.toml", **groups)
 
 
 @pytest.mark.parametrize("fingers", [2, 6])

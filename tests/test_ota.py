@@ -6,13 +6,13 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from conftest import write_sizes
 from pohl.errors import DesignError
 from pohl.render import device_size, load_sizes, render
 from pohl.tech import default_tech
@@ -38,28 +38,7 @@ def built(tmp_path_factory):
 
 
 def sizes_file(path, drop=(), **groups):
-    """A copy of sizes.toml with some entries of some groups changed and the
-    groups in drop left out."""
-    sizes = tomllib.loads((OTA / "sizes.toml").read_text())
-    for group in drop:
-        del sizes[group]
-    for group, values in groups.items():
-        for key, value in values.items():
-            if isinstance(value, dict):
-                sizes[group].setdefault(key, {}).update(value)
-            else:
-                sizes[group][key] = value
-    lines = []
-    for group, values in sizes.items():
-        lines.append(f"[{group}]")
-        for key, value in values.items():
-            if isinstance(value, dict):
-                value = "{ " + ", ".join(f"{name} = {number}" for name, number in value.items()) + " }"
-            elif isinstance(value, str):
-                value = f'"{value}"'
-            lines.append(f"{key} = {value}")
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_sizes(path, OTA / "sizes.toml", drop, **groups)
 
 
 # -----------------------------------------------------------------------------

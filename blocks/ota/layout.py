@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from pohl import centroid  # noqa: E402
 from pohl.errors import DesignError  # noqa: E402
 from pohl.mos import geometry, mos_row, mos_stack  # noqa: E402
-from pohl.render import device_size, load_sizes  # noqa: E402
+from pohl.render import device_size, group_entry, load_sizes  # noqa: E402
 from pohl.ring import guard_ring  # noqa: E402
 from pohl.route import box, draw, label  # noqa: E402
 from pohl.tech import default_tech  # noqa: E402
@@ -46,21 +46,7 @@ class Group:
 # Sizes
 # -----------------------------------------------------------------------------
 
-def entry(sizes, group):
-    if group not in sizes:
-        raise DesignError(f"sizes has no group [{group}]")
-    values = sizes[group]
-    for key in ("w", "l", "fingers"):
-        if key not in values:
-            raise DesignError(f"sizes group [{group}] has no {key}")
-    fingers = values["fingers"]
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise DesignError(f"sizes group [{group}] fingers = {fingers!r} is not a whole number of at least 1")
-    return values
-
-
 def count(sizes, group, branch=None):
-    entry(sizes, group)
     return device_size(sizes, group, branch)[2]
 
 
@@ -124,7 +110,7 @@ def islands(supply, *parts):
 
 def row(tech, sizes, group, fingers, **options):
     """A row dict centred on x = 0."""
-    values = entry(sizes, group)
+    values = group_entry(sizes, group)
     gates, diffusions = fingers
     pitch = geometry(tech, values["w"], values["l"])["pitch"]
     return dict(gates=gates, diffusions=diffusions, w=values["w"], l=values["l"],
@@ -181,7 +167,7 @@ def input_pair(layout, tech, sizes):
     """Both devices in one row of two islands, each island one row of a
     drain-ended common-centroid pair, so that each drain ends two islands
     and its end dummies do not change with the finger count."""
-    fingers = entry(sizes, "input_pair")["fingers"]
+    fingers = group_entry(sizes, "input_pair")["fingers"]
     if fingers % 2:
         raise DesignError(f"input_pair fingers = {fingers} must be even: each of its two islands holds half "
                           f"of each device and ends on the drains")
@@ -199,7 +185,7 @@ def input_pair(layout, tech, sizes):
 def ncascode(layout, tech, sizes, side):
     drain, source = ("outp", "np") if side == "a" else ("outn", "nn")
     fingers = even(sizes, "ncascode", None, "the row ends on the source at both ends")
-    values = entry(sizes, "ncascode")
+    values = group_entry(sizes, "ncascode")
     return mos_row(layout, f"ota_ncascode_{side}", "nmos", values["w"], values["l"],
                    *alternate(fingers, source, drain, "vbnc"), bars=("vbnc",), flip=True,
                    order=("vss", source, drain), tech=tech)
@@ -256,7 +242,7 @@ def bias_bank(layout, tech, sizes):
 
 def cmfb_pair(layout, tech, sizes):
     """Both CMFB pairs in one row that ends on cv at every finger count."""
-    values = entry(sizes, "cmfb_pair")
+    values = group_entry(sizes, "cmfb_pair")
     fingers = values["fingers"]
     walk, gates = ["cv"], []
     for index in range(fingers):
@@ -286,8 +272,8 @@ def cmfb_load(layout, tech, sizes):
 
 
 def pbias(layout, tech, sizes):
-    bottom = entry(sizes, "pbias_bottom")["fingers"]
-    top = entry(sizes, "pbias_top")["fingers"]
+    bottom = group_entry(sizes, "pbias_bottom")["fingers"]
+    top = group_entry(sizes, "pbias_top")["fingers"]
     rows = [
         row(tech, sizes, "pbias_bottom", islands("vdd", join(block("ypb", "vbpc", bottom, "vdd", "left"),
                                                              block("ypr", "vbpc", bottom, "vdd", "right"))),
@@ -300,8 +286,8 @@ def pbias(layout, tech, sizes):
 
 
 def nbias(layout, tech, sizes):
-    top = entry(sizes, "nbias_top")["fingers"]
-    bottom = entry(sizes, "nbias_bottom")["fingers"]
+    top = group_entry(sizes, "nbias_top")["fingers"]
+    bottom = group_entry(sizes, "nbias_bottom")["fingers"]
     rows = [
         row(tech, sizes, "nbias_bottom", islands("vss", block("ynb", "vbnc", bottom, "vss", "left")),
             bars=("vbnc",), order=("vss",)),
