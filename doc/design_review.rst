@@ -131,7 +131,8 @@ shows it, and its state is given below.
      - Second run of the ``ac`` bench, with 50 kohm from each output to
        ``vcm``, extracted ``ota``, six corners.
      - 24.6 dB at ``slow`` to 27.1 dB at ``hot`` against 41.5 dB to
-       46.5 dB unloaded. The case holds.
+       46.5 dB unloaded on the first OTA, and 25.6 dB to 27.9 dB against
+       43.5 dB to 49.5 dB on the revised one. The case holds.
      - Still open. Stretch row ``loaded_gain`` is printed by every run.
        Meeting 40 dB into 50 kohm needs about four times the output
        transconductance, beyond the current limit, or input resistors of
@@ -142,9 +143,10 @@ shows it, and its state is given below.
      - 0.164 V at ``hot`` to 0.250 V at ``fast``. The case holds for the
        plan: no row held the swing.
      - Partly fixed. Project row ``output_swing`` (at least 0.15 V per
-       side) now gates sign-off, and the sizing explored in this release
-       was judged on it. Clipping in the behavioural loop and the least
-       swing that the modulator needs come with the loop; pending.
+       side) gates sign-off, and the sizing penalises a swing below
+       0.165 V at any corner (sizing report, section 1); the revised OTA
+       reads 0.161 V at ``heavy``. Clipping in the behavioural loop and the
+       least swing that the modulator needs come with the loop; pending.
    * - 3
      - ``op`` bench: the bias ``rppd`` (w = 2 um, l = 20 um) at -40 C and
        85 C against 27 C, every resistor corner.
@@ -181,7 +183,7 @@ their state in this release.
      - serious
      - Each diode load carries its own cascode, so the ratio is 1:5 at every
        corner; the pole ratio is a sizing penalty (at least 1.5).
-     - @@F16@@
+     - ``op`` bench: mirror ratio 4.97 to 5.02. ``ac`` bench: mirror pole 1.70 to 2.09 times the unity gain, sign-off run in the OTA datasheet, section 4. ``loop_phase_margin`` comes with the integrator; pending.
    * - 17
      - The common-mode margin read about 20 deg higher on the schematic than
        on the extraction.
@@ -189,14 +191,14 @@ their state in this release.
      - Schematic with the wiring table, every finger and dummy on its own
        line with its drawn junctions, ``pre_layout=0``; ``cm_phase_margin``
        binding at 100 fF and at the integrator's 60 fF.
-     - @@F17@@
+     - ``cm_phase_margin`` met, 47.4 deg at ``hot`` with 60 fF. ``make agreement`` in CI: schematic and extraction agree within 0.02 % on the unity gain and 0.01 deg on the common-mode margin at ``slow`` (sizing report, section 4).
    * - 18
      - The steered sinks cannot absorb the spread of the output current.
      - serious
      - The fixed sinks are copies of the bias unit that draws the tail, so
        they follow the mirror; the ``op`` bench reports the steered share and
        the CMFB position.
-     - @@F18@@
+     - ``op`` bench at every corner: steered share 0.14 to 0.25, CMFB position 0.37 to 0.70 of its range. The ``slew`` bench at ``cold`` no longer latches (157 V/us and 140 V/us).
    * - 19
      - The sizing could pick a bias law that no circuit produces.
      - serious
@@ -206,19 +208,19 @@ their state in this release.
      - The ``hot`` current is already at the limit.
      - moderate
      - The cost counts ``ibias`` and a quarter of the reference at ``hot``.
-     - @@F20@@
+     - Sizing report: 126.5 uA at ``hot`` with ``ibias`` and the bias share, against the 110 uA aim. ``supply_current`` comes with ``bias``; pending.
    * - 21
      - The CI budget table runs past 50 minutes.
      - moderate
      - Stage times in the CI log; estimates from measured times.
-     - @@F21@@
+     - ``.ci/run`` prints each stage's time and the total of the run.
    * - 22
      - The compact mirror row could not be drawn as first written.
      - minor
      - The mirror and cascode rows of both sides share one ``ntap`` ring on
        the pair's ``ptap`` ring, with one Metal2 strap for each of ``d1a``
        and ``d1b``.
-     - @@F22@@
+     - Extracted wiring 4.8 fF on ``d1a`` and 4.4 fF on ``d1b``, against the 3 fF of the plan; in the pending row of ``loop_phase_margin``.
 
 5 Findings of the First OTA Layout
 ==================================
@@ -256,3 +258,34 @@ or, at the present current, with 0.3 dB of DC gain margin and 0.002 V of swing
 margin left. In the integrator the common-mode load is smaller still, so the
 CMFB is reworked before ``loop_phase_margin`` is judged. The stretch row
 ``cm_phase_margin`` prints the margin in every run.
+
+6 Findings of This Release
+==========================
+
+Three faults of the simulation set-up were found while the revised OTA was
+sized on its extracted wiring.
+
+Magic gives a device whose source and drain are one net the whole diffusion
+area and perimeter of that net a second time. A row of four fingers with its
+end dummies tied to the source net ``s`` extracted with 2.1 um2 and 21.6 um
+of extra source on one dummy, and the first OTA layout carried such dummies
+on ``pp``, ``pn``, ``np``, ``nn``, ``tail`` and ``cs``. Every dummy now lies
+between the end of its island and the supply, and the primitives refuse a
+finger with source and drain on one signal net.
+
+The kit model adds its own estimate of fringe and overlap wiring unless a
+device has ``pre_layout=0``, which the extraction writes. With the wiring
+table added on top of that estimate the schematic read the unity gain 2.3 %
+to 3.4 % low and the phase margin 4 to 5 deg low. The model also treats one
+line of ten fingers differently from ten fingers of one line each, which read
+the unity gain 3.6 % high. The rendered schematic therefore lists every
+finger on its own line with its drawn junctions, and takes ``pre_layout=0``
+wherever the wiring table is added. The remaining difference is 0.02 %.
+
+The ``swing`` bench swept the differential input over plus and minus 20 mV,
+where the outputs leave their range at a tenth of it. The sweep now covers
+plus and minus 8 mV in the same 0.02 mV steps, which gave the same swing to
+four digits at ``slow``, ``fast``, ``hot`` and ``heavy`` and halves the time
+of the bench; the ``slew`` bench, which measures the swing the same way,
+follows it.
+

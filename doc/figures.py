@@ -51,7 +51,8 @@ def values(path, specs):
     table = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            row, corner = record["row"], record["where"]
+            # a row judged at bench parameters gives "corner name=value"
+            row, corner = record["row"], record["where"].split()[0]
             if row not in specs or corner not in CORNERS or record["netlist"] != "layout":
                 continue
             value = float(record["value"])

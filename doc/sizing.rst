@@ -110,3 +110,31 @@ results below.
 
 Each attempt below is a commit holding the sizes, the sizing run that chose
 them and the sign-off run that measured them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wiring
+     - Evaluations
+     - Result
+   * - ``explore4`` (seed 4)
+     - the first layout's extraction, with the mirror nodes, ``pp``,
+       ``pn``, the outputs and ``cmfb`` cut to the layout's aims; kit model
+       with its own wiring estimate (before section 2)
+     - 1260 on six corners
+     - sizes of commit ``95ca1d3``; extracted, 537 MHz at ``slow`` and
+       43.6 deg at ``fast`` (``make agreement`` at ``slow``, ``fast`` and
+       ``cold``), so the phase margin missed
+   * - ``ota-1`` (seed 5)
+     - ``wiring.csv`` of commit ``95ca1d3``, with the schematic of section 2
+     - 756 on ``slow``, ``fast``, ``hot``, ``cold`` and ``heavy``
+     - sizes of commit ``3eb91ef``; every OTA row met in its sign-off run
+
+``typical`` was left out of ``ota-1`` because it is never the worst corner of
+any penalty, and its figures come from the sign-off run. The runs named
+``explore1`` to ``explore3`` went before ``explore4`` on the same projected
+wiring. They found that the mirror devices must be held in saturation by the
+cascode bias, and that the bias unit needs a longer channel, and their sizes
+were not laid out. ``make size`` repeats a search of 900 evaluations from the
+committed sizes on two workers.
