@@ -131,10 +131,14 @@ them and the sign-off run that measured them.
      - 756 on ``slow``, ``fast``, ``hot``, ``cold`` and ``heavy``
      - sizes of commit ``3eb91ef``; every OTA row met in its sign-off run
 
-``typical`` was left out of ``ota-1`` because it is never the worst corner of
-any penalty, and its figures come from the sign-off run. The runs named
-``explore1`` to ``explore3`` went before ``explore4`` on the same projected
-wiring. They found that the mirror devices must be held in saturation by the
-cascode bias, and that the bias unit needs a longer channel, and their sizes
-were not laid out. ``make size`` repeats a search of 900 evaluations from the
-committed sizes on two workers.
+``typical`` was left out of ``ota-1`` to save a sixth of the time. Its
+figures come from the sign-off run, where it is the worst corner of no OTA
+row. The runs named
+``explore1`` to ``explore3`` searched smaller sets of variables on the same
+projected wiring as ``explore4``, and their sizes were not laid out.
+Schematic variants run with scratch scripts that were not kept showed that
+the mirror devices must be held in saturation by the cascode bias and that a
+longer bias unit raises the tail current at ``cold``, and the variables and
+bounds of the runs were chosen from them. ``make size`` runs a search of 900
+evaluations at the six corners from the committed sizes on two workers and
+writes its best sizes into ``sizes.toml``.
