@@ -213,7 +213,10 @@ their state in this release.
      - The CI budget table runs past 50 minutes.
      - moderate
      - Stage times in the CI log; estimates from measured times.
-     - ``.ci/run`` prints each stage's time and the total of the run.
+     - ``.ci/run`` prints each stage's time and the total. At commit
+       ``9f83f62`` on a clean clone held to two cores it took 389 s: 11 s to
+       install, 82 s for the tests with the short sizing run and the
+       agreement, and 296 s for the sign-off run.
    * - 22
      - The compact mirror row could not be drawn as first written.
      - minor
