@@ -59,12 +59,13 @@ characterise:
 # -----------------------------------------------------------------------------
 # wiring.csv is regenerated from the extraction of the OTA as built; the
 # sizing is trusted only while agreement passes.
-wiring: ota
+$(BUILD)/extracted/ota.spice: $(OTA_VIEWS)
 	signoff extract signoff/integrator.toml ota
-	$(PYTHON) -m sizing.wiring build/extracted/ota.spice ota blocks/ota/wiring.csv
 
-agreement: ota
-	signoff extract signoff/integrator.toml ota
+wiring: $(BUILD)/extracted/ota.spice
+	$(PYTHON) -m sizing.wiring $< ota blocks/ota/wiring.csv
+
+agreement: $(BUILD)/extracted/ota.spice
 	$(PYTHON) -m sizing.agreement --corner slow
 
 size:

@@ -69,8 +69,10 @@ def objective(vector):
             settings["best"] = total
             (settings["folder"] / "best.json").write_text(json.dumps(
                 {"vector": list(map(float, vector)), "cost": total, "figures": results}))
-    for path in folder.glob("*/run.log"):
-        path.unlink()
+    # logs of a failed evaluation stay for its error message
+    if not error:
+        for path in folder.glob("*/run.log"):
+            path.unlink()
     return total
 
 

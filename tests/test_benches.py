@@ -14,6 +14,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from sizing.corners import Corner, header, spiceinit
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 MODEL = CASES / "ota_model.sp"
@@ -22,29 +24,15 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 
-def kit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the bench tests cannot find the kit models")
-    return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+TYPICAL = Corner("typical", "tt", 1.2, 27, "typ", "typ")
 
 
 def typical_header():
-    models = kit() / "models"
-    return "\n".join([
-        f".lib {models}/cornerMOSlv.lib mos_tt",
-        f".lib {models}/cornerRES.lib res_typ",
-        f".lib {models}/cornerCAP.lib cap_typ",
-        ".temp 27",
-        ".param vdd=1.2",
-        "",
-    ])
+    return header(TYPICAL)
 
 
 def write_spiceinit(folder):
-    osdi = kit() / "osdi"
-    (folder / ".spiceinit").write_text(
-        f"osdi '{osdi}/psp103.osdi'\nosdi '{osdi}/r3_cmc.osdi'\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(spiceinit())
 
 
 def run_bench(bench, tmp_path, deck_params=None, **params):
