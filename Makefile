@@ -5,11 +5,12 @@
 PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 BUILD  := build
 
-OTA_VIEWS := $(BUILD)/netlist/ota.spice $(BUILD)/gds/ota.gds
+OTA_VIEWS     := $(BUILD)/netlist/ota.spice $(BUILD)/gds/ota.gds
+TRIMCAP_VIEWS := $(BUILD)/netlist/trimcap.spice $(BUILD)/gds/trimcap.gds
 
-.PHONY: all gallery ota test clean missing-guard-ring doc characterise wiring agreement size size-check
+.PHONY: all gallery ota trimcap test clean missing-guard-ring doc characterise wiring agreement size size-check
 
-all: gallery ota
+all: gallery ota trimcap
 
 # -----------------------------------------------------------------------------
 # Primitive gallery
@@ -27,6 +28,17 @@ $(BUILD)/netlist/ota.spice: blocks/ota/ota.spice blocks/ota/sizes.toml pohl/rend
 
 $(BUILD)/gds/ota.gds: blocks/ota/layout.py blocks/ota/sizes.toml $(wildcard pohl/*.py)
 	$(PYTHON) blocks/ota/layout.py blocks/ota/sizes.toml $@
+
+# -----------------------------------------------------------------------------
+# Trim capacitor array
+# -----------------------------------------------------------------------------
+trimcap: $(TRIMCAP_VIEWS)
+
+$(BUILD)/netlist/trimcap.spice: blocks/trimcap/trimcap.spice blocks/trimcap/sizes.toml pohl/render.py
+	$(PYTHON) -m pohl.render blocks/trimcap/trimcap.spice blocks/trimcap/sizes.toml $@
+
+$(BUILD)/gds/trimcap.gds: blocks/trimcap/layout.py blocks/trimcap/sizes.toml $(wildcard pohl/*.py)
+	$(PYTHON) blocks/trimcap/layout.py blocks/trimcap/sizes.toml $@
 
 # -----------------------------------------------------------------------------
 # Tests and housekeeping

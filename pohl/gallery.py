@@ -8,10 +8,12 @@ from pathlib import Path
 
 import klayout.db as db
 
+from pohl.capacitor import capacitor_array, smallest_unit
 from pohl.errors import DesignError
 from pohl.mos import current_mirror, differential_pair, limits, mos_row, mos_stack
 from pohl.primitive import subckt
 from pohl.render import load_sizes
+from pohl.resistor import limits as resistor_limits, resistor_string
 from pohl.ring import guard_ring
 from pohl.route import box, draw, label, via_stack, wire
 from pohl.tech import default_tech
@@ -22,6 +24,14 @@ MARGIN = 1.0        # um between a primitive's extent and its ring
 RING_GAP = 0.3      # um, the least gap that the ring cells try
 STUB = 0.7          # um of Metal2 beyond the primitive, to reach the ring strap on Metal3
 TAP = {"nmos": ("ptap", "vss"), "pmos": ("ntap", "vdd")}
+
+TRIMCAP = ROOT / "blocks" / "trimcap"
+TRIM_PLATES = {"fixed": "out", "b1": "p1", "b2": "p2", "b3": "p4"}
+
+# 50 kohm input resistor of one side, typical corner with end resistance
+INPUT_W         = 2.0       # um
+INPUT_SEGMENTS  = 12
+INPUT_SEGMENT_L = 31.975    # um
 
 # OTA groups drawn alone, by the OTA's own builders
 OTA_CELLS = {
@@ -67,6 +77,15 @@ def mos_stack_min(layout, name, tech):
     return mos_stack(layout, name, "nmos", rows, tech=tech)
 
 
+def resistor_string_min(layout, name, tech):
+    (w, _), (l, _) = resistor_limits(tech)
+    return resistor_string(layout, name, w, l, 1, tech=tech)
+
+
+def resistor_string_input(layout, name, tech):
+    return resistor_string(layout, name, INPUT_W, INPUT_SEGMENT_L, INPUT_SEGMENTS, tech=tech)
+
+
 def ota_cell(module, sizes, tech, group):
     tap, builder = module.BUILDERS[group]
 
@@ -99,6 +118,17 @@ def cells(tech, sizes_path=OTA / "sizes.toml"):
     module, sizes = ota_layout(), load_sizes(sizes_path)
     for name, group in OTA_CELLS.items():
         table[name] = ota_cell(module, sizes, tech, group)
+
+    # A MIM array needs no well; its dummies tie to the ring's vss.
+    table["gallery_capacitor_array_min"] = ("nmos", lambda layout, name: capacitor_array(
+        layout, name, *smallest_unit(tech), {"c0": 1}, tech=tech))
+    unit = load_sizes(TRIMCAP / "sizes.toml")["unit"]
+    groups = {TRIM_PLATES[branch]: count for branch, count in unit["units"].items()}
+    table["gallery_capacitor_array_trim"] = ("nmos", lambda layout, name: capacitor_array(
+        layout, name, unit["w"], unit["l"], groups, common="in", tech=tech))
+    # rppd sits on the substrate, so its strings get a ptap ring on vss
+    table["gallery_resistor_string_min"] = ("nmos", lambda layout, name: resistor_string_min(layout, name, tech))
+    table["gallery_resistor_string_input"] = ("nmos", lambda layout, name: resistor_string_input(layout, name, tech))
     return table
 
 

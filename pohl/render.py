@@ -14,6 +14,7 @@ from pohl.tech import default_tech
 NET_NAME = r"[A-Za-z_][\w.\[\]<>]*"
 PLACEHOLDER = re.compile(rf"\{{([A-Za-z_]\w*)(?:\.([A-Za-z_]\w*))?(?:\?({NET_NAME}):({NET_NAME}))?\}}")
 FINGER = "finger"
+PASSIVES = ("cap_cmim", "rppd")     # sized by w and l alone, one line per unit
 
 
 def load_sizes(path):
@@ -97,9 +98,12 @@ def render(topology, sizes):
         group, branch = found[0][0], found[0][1] or None
         width, length, fingers = device_size(sizes, group, branch)
         finger = width / fingers
-        area, perimeter = junction(tech, finger, length)
-        size = (f"w={finger:.4g}u l={length:.4g}u ng=1 ad={area:.4g}p as={area:.4g}p "
-                f"pd={perimeter:.4g}u ps={perimeter:.4g}u")
+        if sizes[group].get("device") in PASSIVES:
+            size = f"w={finger:.4g}u l={length:.4g}u"
+        else:
+            area, perimeter = junction(tech, finger, length)
+            size = (f"w={finger:.4g}u l={length:.4g}u ng=1 ad={area:.4g}p as={area:.4g}p "
+                    f"pd={perimeter:.4g}u ps={perimeter:.4g}u")
         name, rest = line.split(None, 1)
         for index in range(fingers):
             label = name if fingers == 1 else f"{name}_{index + 1}"

@@ -4,13 +4,16 @@ POHL (Primitives On IHP Layout) is a Python library that draws analog layout
 primitives for the IHP SG13G2 process with `klayout.db`. Each primitive writes
 its layout cell and its SPICE subcircuit in the same call: MOS rows with shared
 diffusion and dummy fingers, common-centroid current mirrors, differential
-pairs and guard rings. Layer numbers and rule values are read at run time from
-the kit's own files under `$PDK_ROOT`.
+pairs, guard rings, common-centroid arrays of MIM capacitors and `rppd`
+resistor strings with dummy segments. Layer numbers
+and rule values are read at run time from the kit's own files under
+`$PDK_ROOT`.
 
 The first release applies the library to the RC integrator of a fourth-order
 continuous-time delta-sigma modulator for portable ultrasound. Its first block
 is `ota`, a symmetrical OTA with cascodes, common-mode feedback and 5:1 output
-mirrors, in `blocks/ota/`.
+mirrors, in `blocks/ota/`. The second is `trimcap`, one side's 3-bit trim
+capacitor array with its switches and bit inverters, in `blocks/trimcap/`.
 
 ## 1 Set-up
 
@@ -43,7 +46,7 @@ that are not met yet are listed in `signoff/pending` with their reasons.
 `.ci/run` installs what it needs, runs `make test`, prints `signoff/pending`,
 runs `signoff run signoff/integrator.toml` and fails when sign-off fails. It
 prints the time of each stage. After a sign-off run, `make doc` writes the
-tables and the layout picture of the OTA datasheet in `doc/`.
+tables and the layout pictures of the OTA and trim array datasheets in `doc/`.
 
 The OTA is sized by `make size`, a differential evolution over batch ngspice
 runs of the project's benches at the six corners, on the schematic with the
@@ -60,8 +63,9 @@ The folders are listed below.
 |---|---|
 | `pohl/` | the library: kit rules, primitives, routing helpers, gallery, renderer |
 | `blocks/ota/` | OTA topology (SPICE), `sizes.toml`, wiring table and layout generator |
+| `blocks/trimcap/` | trim array topology, `sizes.toml` and layout generator |
 | `sizing/` | batch ngspice sizing of the OTA, wiring table, agreement check, report |
-| `benches/` | ngspice benches (`ac`, `slew`, `swing`, `op`, `cmloop`) and their shared ideal bias |
+| `benches/` | ngspice benches (`ac`, `slew`, `swing`, `op`, `cmloop`, `switch`, `codecap`) and their shared ideal bias |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `tests/` | pytest tests, own inputs in `cases/`, planted faults in `faults/` |
-| `doc/` | OTA datasheet and the design review table |
+| `doc/` | OTA and trim array datasheets and the design review table |
