@@ -22,7 +22,12 @@ while code < 8
   ac lin 1 10meg 10meg
   let c_ff = imag(i(vout)) / (2 * pi * 10meg) * 1e15
   echo "c{$&code}_ff = $&c_ff"
+  if code = 0
+    set lowest_ff = $&c_ff
+  end
   let code = code + 1
 end
+let span = c_ff / $lowest_ff
+echo "span = $&span"
 .endc
 .end
