@@ -5,12 +5,14 @@
 PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 BUILD  := build
 
-OTA_VIEWS     := $(BUILD)/netlist/ota.spice $(BUILD)/gds/ota.gds
-TRIMCAP_VIEWS := $(BUILD)/netlist/trimcap.spice $(BUILD)/gds/trimcap.gds
+OTA_VIEWS        := $(BUILD)/netlist/ota.spice $(BUILD)/gds/ota.gds
+TRIMCAP_VIEWS    := $(BUILD)/netlist/trimcap.spice $(BUILD)/gds/trimcap.gds
+INTEGRATOR_VIEWS := $(BUILD)/netlist/integrator.spice $(BUILD)/gds/integrator.gds
+TRIM_SCRIPT      := $(BUILD)/trim/table.ctl
 
-.PHONY: all gallery ota trimcap test clean missing-guard-ring doc characterise wiring agreement size size-check
+.PHONY: all gallery ota trimcap integrator trim-script trim-table rc-check test clean missing-guard-ring doc characterise wiring agreement size size-check
 
-all: gallery ota trimcap
+all: gallery ota trimcap integrator trim-script
 
 # -----------------------------------------------------------------------------
 # Primitive gallery
@@ -41,11 +43,50 @@ $(BUILD)/gds/trimcap.gds: blocks/trimcap/layout.py blocks/trimcap/sizes.toml $(w
 	$(PYTHON) blocks/trimcap/layout.py blocks/trimcap/sizes.toml $@
 
 # -----------------------------------------------------------------------------
+# RC integrator
+# -----------------------------------------------------------------------------
+integrator: $(INTEGRATOR_VIEWS)
+
+$(BUILD)/netlist/integrator.spice: blocks/integrator/integrator.spice blocks/integrator/sizes.toml pohl/render.py
+	$(PYTHON) -m pohl.render blocks/integrator/integrator.spice blocks/integrator/sizes.toml $@
+
+$(BUILD)/gds/integrator.gds: blocks/integrator/layout.py blocks/integrator/sizes.toml \
+		blocks/ota/layout.py blocks/ota/sizes.toml blocks/trimcap/layout.py blocks/trimcap/sizes.toml \
+		$(wildcard pohl/*.py)
+	$(PYTHON) blocks/integrator/layout.py blocks/integrator/sizes.toml $@
+
+# -----------------------------------------------------------------------------
+# Trim-code table
+# -----------------------------------------------------------------------------
+# The committed table is read by the trim and ladder benches as an ngspice
+# script. make trim-table writes a new table from the ladder of the extracted
+# integrator at typical, after the integrator has changed.
+trim-script: $(TRIM_SCRIPT)
+
+$(TRIM_SCRIPT): blocks/integrator/trim_table.csv blocks/integrator/trim_table.py
+	$(PYTHON) blocks/integrator/trim_table.py script $< $@
+
+# The ladder is judged against the old table, so its verdict is ignored here;
+# the generator fails on a printout without the eight rungs.
+trim-table: all
+	-signoff sim signoff/integrator.toml ladder --corner typical
+	$(PYTHON) blocks/integrator/trim_table.py table \
+	    $(BUILD)/signoff/integrator.sim.ladder/spec/ladder/typical/run.log blocks/integrator/trim_table.csv
+
+# RC at code 3 of the extracted integrator against R times C of its elements
+$(BUILD)/extracted/integrator.spice: $(INTEGRATOR_VIEWS) $(OTA_VIEWS) $(TRIMCAP_VIEWS)
+	signoff extract signoff/integrator.toml integrator
+
+rc-check: $(BUILD)/extracted/integrator.spice $(TRIM_SCRIPT)
+	signoff sim signoff/integrator.toml trim --corner typical
+	$(PYTHON) blocks/integrator/rc_check.py $< $(BUILD)/signoff/integrator.sim.trim/spec/trim/typical/run.log
+
+# -----------------------------------------------------------------------------
 # Tests and housekeeping
 # -----------------------------------------------------------------------------
 test: all
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) size-check agreement
+	$(MAKE) size-check agreement rc-check
 
 clean:
 	rm -rf $(BUILD)

@@ -33,7 +33,7 @@ def test_gallery_names():
 
 def test_library_lists_every_gallery_cell():
     config = tomllib.loads((ROOT / "signoff" / "integrator.toml").read_text())
-    assert config["library"]["cells"] == ["ota", "trimcap"] + NAMES
+    assert config["library"]["cells"] == ["ota", "trimcap", "integrator"] + NAMES
 
 
 @pytest.mark.parametrize("name", NAMES)

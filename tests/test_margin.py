@@ -35,7 +35,7 @@ def loop_deck(gain, poles, zero=None, sign=1):
 
 
 def run(tmp_path, deck):
-    (tmp_path / "loop.sp").write_text(deck)
+    (tmp_path / "loop.sp").write_text(deck.replace("$ROOT", str(ROOT)))
     result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=60, env=dict(os.environ, ROOT=str(ROOT)))
     figures = {}

@@ -63,12 +63,13 @@ def figures(result):
 
 def test_capacitor_lines_carry_only_w_and_l():
     unit = load_sizes(TRIMCAP / "sizes.toml")["unit"]
+    counts = unit["units"]
     units = [line for line in netlist().splitlines() if " cap_cmim " in line]
-    assert len(units) == 12 + 1 + 2 + 4
+    assert len(units) == sum(counts.values())
     assert all(line.split()[-2:] == [f"w={unit['w']:g}u", f"l={unit['l']:g}u"] for line in units)
     plates = [line.split()[2] for line in units]
-    assert plates.count("out") == 12 and plates.count("p1") == 1
-    assert plates.count("p2") == 2 and plates.count("p4") == 4
+    assert plates.count("out") == counts["fixed"] and plates.count("p1") == counts["b1"] == 1
+    assert plates.count("p2") == counts["b2"] == 2 and plates.count("p4") == counts["b3"] == 4
     assert all(line.split()[1] == "in" for line in units)
 
 

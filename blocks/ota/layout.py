@@ -322,11 +322,8 @@ def route_all(top_cell, tech, groups):
 # Top level
 # -----------------------------------------------------------------------------
 
-def build(sizes_path, output):
-    tech = default_tech()
-    sizes = load_sizes(sizes_path)
-    layout = db.Layout()
-    layout.dbu = tech.dbu
+def draw(layout, tech, sizes):
+    """The block drawn into layout; its top cell and router."""
     top_cell = layout.create_cell("ota")
 
     groups = build_groups(layout, tech, sizes)
@@ -339,6 +336,14 @@ def build(sizes_path, output):
             raise DesignError(f"the OTA layout has no wire for port {port}")
         layer, shape = router.drawn[port][0]
         label(top_cell, tech, layer, port, shape.center())
+    return top_cell, router
+
+
+def build(sizes_path, output):
+    tech = default_tech()
+    layout = db.Layout()
+    layout.dbu = tech.dbu
+    top_cell, _ = draw(layout, tech, load_sizes(sizes_path))
 
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(output))

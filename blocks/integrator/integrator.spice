@@ -1,0 +1,55 @@
+* -----------------------------------------------------------------------------
+* integrator.spice      first RC integrator, sizes from sizes.toml
+* -----------------------------------------------------------------------------
+
+.subckt integrator inp inn outp outn vcm ibias b1 b2 b3 rst vdd vss
+
+* -----------------------------------------------------------------------------
+* Input resistors, trim arrays and the OTA
+* -----------------------------------------------------------------------------
+* Each summing node feeds the OTA input that drives the opposite output, so
+* the array between them closes the loop.
+XRA    inp    sa     vss    gallery_resistor_string_input
+XRB    inn    sb     vss    gallery_resistor_string_input
+XCA    sa     outp   b1 b2 b3 vdd vss  trimcap
+XCB    sb     outn   b1 b2 b3 vdd vss  trimcap
+XOTA   sb sa outp outn outp outn vcm ibias vdd vss  ota
+
+* -----------------------------------------------------------------------------
+* Reset
+* -----------------------------------------------------------------------------
+* Each gate PMOS sits in a well of its own, on one of the two nodes that it
+* joins; the nodes differ by no more than the output swing when it is off.
+XMIP   rstn   rst    vdd    vdd  sg13_lv_pmos {inverter_p}
+XMIN   rstn   rst    vss    vss  sg13_lv_nmos {inverter_n}
+XMRON  outp   rst    outn   vss  sg13_lv_nmos {reset_n}
+XMROP  outp   rstn   outn   outp sg13_lv_pmos {reset_p}
+XMRSN  sa     rst    sb     vss  sg13_lv_nmos {reset_n}
+XMRSP  sa     rstn   sb     sa   sg13_lv_pmos {reset_p}
+
+* -----------------------------------------------------------------------------
+* Dummies
+* -----------------------------------------------------------------------------
+* One line per dummy finger that the layout draws, with its gate on the row's
+* supply or well. Each gate PMOS row ends on the node opposite its well, so
+* that no dummy has both ends on the well's net.
+
+* summing-node switch, NMOS row ending on sa and PMOS row on sb
+XDSN1  sa     vss    vss    vss  sg13_lv_nmos {reset_n.finger}
+XDSN2  sa     vss    vss    vss  sg13_lv_nmos {reset_n.finger}
+XDSP1  sb     sa     sa     sa   sg13_lv_pmos {reset_p.finger}
+XDSP2  sb     sa     sa     sa   sg13_lv_pmos {reset_p.finger}
+
+* output switch, NMOS row ending on outp and PMOS row on outn
+XDON1  outp   vss    vss    vss  sg13_lv_nmos {reset_n.finger}
+XDON2  outp   vss    vss    vss  sg13_lv_nmos {reset_n.finger}
+XDOP1  outn   outp   outp   outp sg13_lv_pmos {reset_p.finger}
+XDOP2  outn   outp   outp   outp sg13_lv_pmos {reset_p.finger}
+
+* inverter rows
+XDIN1  {inverter_n?rstn:vss}  vss  vss  vss  sg13_lv_nmos {inverter_n.finger}
+XDIN2  vss    vss    vss    vss  sg13_lv_nmos {inverter_n.finger}
+XDIP1  {inverter_p?rstn:vdd}  vdd  vdd  vdd  sg13_lv_pmos {inverter_p.finger}
+XDIP2  vdd    vdd    vdd    vdd  sg13_lv_pmos {inverter_p.finger}
+
+.ends integrator

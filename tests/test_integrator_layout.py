@@ -1,0 +1,164 @@
+# -----------------------------------------------------------------------------
+# test_integrator_layout.py      integrator floorplan, labels and reset switches
+# -----------------------------------------------------------------------------
+
+import importlib.util
+import re
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from conftest import write_sizes
+from pohl.errors import DesignError
+from pohl.render import load_sizes, render
+
+ROOT = Path(__file__).resolve().parents[1]
+INTEGRATOR = ROOT / "blocks" / "integrator"
+NUMBER = re.compile(r"^([\d.]+)u$")
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+
+def load_layout():
+    """The integrator layout module, under a name apart from the blocks'."""
+    spec = importlib.util.spec_from_file_location("integrator_layout", INTEGRATOR / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+integrator_layout = load_layout()
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    path = tmp_path_factory.mktemp("integrator") / "integrator.gds"
+    integrator_layout.build(INTEGRATOR / "sizes.toml", path)
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def placed(layout, name):
+    return [instance for instance in layout.cell("integrator").each_inst() if instance.cell.name == name]
+
+
+def flat(layout, tech, layer, cells=None):
+    """A layer of the top cell flattened, from the named cells only where given."""
+    shapes = layout.cell("integrator").begin_shapes_rec(layout.layer(tech.layer(layer)))
+    if cells is not None:
+        shapes.unselect_all_cells()
+        shapes.select_cells([layout.cell(name).cell_index() for name in cells])
+    return db.Region(shapes).merged()
+
+
+# -----------------------------------------------------------------------------
+# Floorplan and labels
+# -----------------------------------------------------------------------------
+
+def test_top_cell_places_every_block(built):
+    names = Counter(instance.cell.name for instance in built.cell("integrator").each_inst())
+    assert names == Counter({"ota": 1, "trimcap": 2, integrator_layout.RESISTOR: 2,
+                             "integrator_reset_sum": 1, "integrator_reset_out": 1})
+
+
+def test_every_port_labelled_on_metal_in_the_top_cell(built, tech):
+    top = built.cell("integrator")
+    labels = {}
+    for metal in METALS:
+        shapes = db.Region(top.shapes(built.layer(tech.layer(metal))))
+        for shape in top.shapes(built.layer(tech.label_layer(metal))).each():
+            spot = db.Box(shape.text_pos.x - 1, shape.text_pos.y - 1, shape.text_pos.x + 1, shape.text_pos.y + 1)
+            assert not (shapes & db.Region(spot)).is_empty(), f"label {shape.text_string} is not on {metal}"
+            labels[shape.text_string] = metal
+    assert sorted(labels) == sorted(integrator_layout.PORTS)
+
+
+def test_trim_arrays_are_mirror_images_about_the_ota_axis(built):
+    (ota,) = placed(built, "ota")
+    axis = ota.dtrans.disp.x
+    first, second = (instance.dtrans for instance in placed(built, "trimcap"))
+    mirror = db.DTrans(db.DTrans.M90, db.DVector(2 * axis, 0))
+    assert mirror * first == second
+    sides = sorted(instance.dbbox().center().x - axis for instance in placed(built, "trimcap"))
+    assert sides[0] < 0 < sides[1]
+
+
+def test_trim_arrays_carry_no_top_level_metal(built, tech):
+    top = built.cell("integrator")
+    units = db.Region(built.cell("trimcap").begin_shapes_rec(built.layer(tech.layer("MIM")))).bbox()
+    arrays = db.Region()
+    for instance in placed(built, "trimcap"):
+        arrays.insert(units.transformed(instance.trans))
+    for metal in ("Metal4", "Metal5", "TopMetal1"):
+        wires = db.Region(top.shapes(built.layer(tech.layer(metal))))
+        assert (wires & arrays).is_empty(), f"top-level {metal} runs over a trim array"
+
+
+# -----------------------------------------------------------------------------
+# Reset switches
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("group, well", [("psum", "sa"), ("pout", "outp")])
+def test_reset_pmos_sits_in_a_well_of_its_own(built, tech, group, well):
+    """The well holds that group's actives alone and keeps NW.b1 from every
+    other well, the inverter's well on vdd among them."""
+    devices = flat(built, tech, "Activ", [f"integrator_{group}"])
+    wells = flat(built, tech, "NWell")
+    own = wells.interacting(devices)
+    assert own.count() == 1 and (devices - own).is_empty()
+    ring = flat(built, tech, "Activ", [f"integrator_{group}", f"integrator_ring_{group}"])
+    assert ((flat(built, tech, "Activ") & own) - ring).is_empty()
+    others = wells - own
+    assert not flat(built, tech, "Activ", ["integrator_pinv"]).interacting(others).is_empty()
+    gap = round(tech.rule("NW_b1") / built.dbu)
+    assert (own.sized(gap - 1) & others).is_empty(), f"the {well} well of {group} is within NW.b1 of another well"
+
+
+def number(text):
+    match = NUMBER.match(text.split("=")[1])
+    assert match, f"size not understood: {text}"
+    return float(match.group(1))
+
+
+def netlist_fingers(sizes_path):
+    """Reset fingers per (drain and source, gate, bulk, w, l) of the rendered netlist."""
+    text = render((INTEGRATOR / "integrator.spice").read_text(), load_sizes(sizes_path))
+    fingers = Counter()
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) < 9 or not fields[5].startswith("sg13_lv_"):
+            continue
+        _, drain, gate, source, bulk, _, w, l, *_ = fields
+        fingers[(tuple(sorted((drain, source))), gate, bulk, round(number(w), 4), round(number(l), 4))] += 1
+    return fingers
+
+
+def layout_fingers(sizes_path, tech):
+    layout = db.Layout()
+    layout.dbu = tech.dbu
+    fingers = Counter()
+    for group in integrator_layout.reset_groups(layout, tech, load_sizes(sizes_path)).values():
+        for line in group.primitive.devices:
+            _, drain, gate, source, bulk, _, w, l, _ = line.split()
+            fingers[(tuple(sorted((drain, source))), gate, bulk, round(number(w), 4), round(number(l), 4))] += 1
+    return fingers
+
+
+@pytest.mark.parametrize("change", [
+    {},
+    {"inverter_n": {"fingers": 2}, "inverter_p": {"fingers": 2}},
+    {"reset_n": {"w": 1.5, "fingers": 4}, "reset_p": {"w": 1.5, "fingers": 4}},
+], ids=["as_sized", "even_inverter", "four_fingers"])
+def test_netlist_lists_every_drawn_reset_finger(tmp_path, tech, change):
+    path = write_sizes(tmp_path / "sizes.toml", INTEGRATOR / "sizes.toml", **change)
+    assert netlist_fingers(path) == layout_fingers(path, tech)
+
+
+def test_odd_reset_fingers_refused(tmp_path, tech):
+    path = write_sizes(tmp_path / "sizes.toml", INTEGRATOR / "sizes.toml", reset_p={"fingers": 3})
+    layout = db.Layout()
+    layout.dbu = tech.dbu
+    with pytest.raises(DesignError, match="reset_p has 3 fingers"):
+        integrator_layout.reset_groups(layout, tech, load_sizes(path))
