@@ -292,3 +292,37 @@ four digits at ``slow``, ``fast``, ``hot`` and ``heavy`` and halves the time
 of the bench; the ``slew`` bench, which measures the swing the same way,
 follows it.
 
+
+7 Findings of the Trim Array and Integrator
+===========================================
+
+A measured RC carries more than R times C. At ``typical`` and code 3 the
+extracted integrator reads 5.0 ns where R times the array's element values,
+with its extracted wiring between the summing node and the plates, gives
+3.79 ns (``make rc-check``, ratio 1.32). The OTA's gain into the next
+integrator's 50 kohm is only about 20, so the feedback capacitance counts
+1/A more, the summing-node strays (the input resistor's body, the open
+units and the OTA gate) count over A, and the ramp decays within the slope
+window. The unit was sized on the extracted integrator for this, at 1.825 um
+on a side.
+
+That excess is nearly constant over the codes, so it compresses the code
+ladder. With twelve units of C0 and a slope window from 4 ns to 16 ns after
+the release, the ladder spanned only 1.43 at ``hot`` against 1.51 at
+``typical``, and the table built at ``typical`` left -5.04 % at ``hot`` and
+then, with the table of a wider ladder, +5.68 %. C0 is now ten units, and
+the window runs from 2 ns to 10 ns after the release, where the step response
+of the loop is settled to better than 0.5 %; the worst range error is then
+4.42 % at ``heavy``. The step of ``b1`` reads about 8 % above a unit of ``b2``
+or ``b3`` in the ladder though not in the array's capacitance, which sets
+the 3.7 % at ``typical``.
+
+Two traps of ngspice's control language were found. An ``option temp`` set
+inside a sourced script does not reach the circuit, so the trim bench makes
+its temperature move itself. ``$ROOT``, which signoff writes into a deck,
+is not seen inside a script that the deck sources, so each deck sets
+``project_root`` for its scripts.
+
+The loop-gain bench builds the integrator from its extracted cells, so the
+wiring between the cells (5.6 fF on ``sa`` and 8.8 fF on ``outp`` at the top
+level) is not in it. Its worst margin, 77.5 deg, leaves room for that.

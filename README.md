@@ -14,6 +14,9 @@ continuous-time delta-sigma modulator for portable ultrasound. Its first block
 is `ota`, a symmetrical OTA with cascodes, common-mode feedback and 5:1 output
 mirrors, in `blocks/ota/`. The second is `trimcap`, one side's 3-bit trim
 capacitor array with its switches and bit inverters, in `blocks/trimcap/`.
+The third is `integrator`, the OTA with two trim arrays, two 50 kohm input
+resistors and the reset switches laid out as one cell, in
+`blocks/integrator/`, with its trim-code table and calibration routine.
 
 ## 1 Set-up
 
@@ -24,8 +27,9 @@ Two commands do all of the set-up on a fresh machine, from the project's root:
 
 `make` needs a Python 3.11 or newer with `klayout`, `numpy` and `scipy`, given
 as `PYTHON=...` or through `$PYTHON_EXE`. `make test` also needs `pytest`, and
-runs a short sizing run at one corner and the agreement of the OTA schematic
-with its extraction after the unit tests. `pip install -e '.[test]'` installs
+runs a short sizing run at one corner, the agreement of the OTA schematic
+with its extraction, and `make rc-check`, which compares the integrator's
+measured RC with R times C of its extracted elements, after the unit tests. `pip install -e '.[test]'` installs
 the packages.
 
 ## 2 Tools
@@ -46,7 +50,10 @@ that are not met yet are listed in `signoff/pending` with their reasons.
 `.ci/run` installs what it needs, runs `make test`, prints `signoff/pending`,
 runs `signoff run signoff/integrator.toml` and fails when sign-off fails. It
 prints the time of each stage. After a sign-off run, `make doc` writes the
-tables and the layout pictures of the OTA and trim array datasheets in `doc/`.
+tables and the layout pictures of the OTA, trim array and integrator
+datasheets in `doc/`. After a change to the integrator, `make trim-table`
+writes a new trim-code table from the ladder of the extracted integrator at
+the typical corner; the table is committed.
 
 The OTA is sized by `make size`, a differential evolution over batch ngspice
 runs of the project's benches at the six corners, on the schematic with the
@@ -64,8 +71,9 @@ The folders are listed below.
 | `pohl/` | the library: kit rules, primitives, routing helpers, gallery, renderer |
 | `blocks/ota/` | OTA topology (SPICE), `sizes.toml`, wiring table and layout generator |
 | `blocks/trimcap/` | trim array topology, `sizes.toml` and layout generator |
+| `blocks/integrator/` | integrator topology, `sizes.toml`, layout generator, trim-code table and its generator, RC check |
 | `sizing/` | batch ngspice sizing of the OTA, wiring table, agreement check, report |
-| `benches/` | ngspice benches (`ac`, `slew`, `swing`, `op`, `cmloop`, `switch`, `codecap`) and their shared ideal bias |
+| `benches/` | ngspice benches (`ac`, `slew`, `swing`, `op`, `cmloop`, `switch`, `codecap`, `loopgain`, `trim`, `ladder`), their control scripts and the shared ideal bias |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `tests/` | pytest tests, own inputs in `cases/`, planted faults in `faults/` |
-| `doc/` | OTA and trim array datasheets and the design review table |
+| `doc/` | OTA, trim array and integrator datasheets and the design review table |
