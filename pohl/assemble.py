@@ -1,17 +1,20 @@
 # -----------------------------------------------------------------------------
-# assemble.py      placing ringed groups and routing between them
+# assemble.py      placing ringed groups, routing, writing blocks
 # -----------------------------------------------------------------------------
 
 import itertools
+import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
 from pohl.errors import DesignError
 from pohl.mos import geometry
-from pohl.render import group_entry
+from pohl.render import group_entry, load_sizes
 from pohl.ring import guard_ring
-from pohl.route import box, draw
+from pohl.route import box, draw, label
+from pohl.tech import default_tech
 
 RING_GAP  = 0.4     # um from a primitive's extent to its ring
 WIDE      = 1.2     # um between two ntap rings, for NW.b
@@ -416,3 +419,36 @@ def tie_supplies(top_cell, tech, router, groups):
             x = pad.center().x
             draw(top_cell, tech, "Via1", box(x - half + tech.rule("V1_c1"), y - tech.rule("V1_a") / 2,
                                              x + half - tech.rule("V1_c1"), y + tech.rule("V1_a") / 2))
+
+
+# -----------------------------------------------------------------------------
+# Top level
+# -----------------------------------------------------------------------------
+
+def label_ports(cell, tech, router, ports):
+    """A label for each port on the first shape routed on its net."""
+    for port in ports:
+        if port not in router.drawn:
+            raise DesignError(f"the {cell.name} layout has no wire for port {port}")
+        layer, shape = router.drawn[port][0]
+        label(cell, tech, layer, port, shape.center())
+    return cell
+
+
+def write_block(draw_block, sizes_path, output):
+    """Draw a block from its sizes file into a fresh layout and write the GDS."""
+    tech = default_tech()
+    layout = db.Layout()
+    layout.dbu = tech.dbu
+    top_cell, _ = draw_block(layout, tech, load_sizes(sizes_path))
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    return top_cell
+
+
+def command(argv, build):
+    if len(argv) != 3:
+        print("usage: layout.py SIZES OUTPUT_GDS", file=sys.stderr)
+        return 2
+    build(argv[1], argv[2])
+    return 0

@@ -16,12 +16,12 @@ sys.path.insert(0, str(ROOT))
 
 from pohl import gallery  # noqa: E402
 from pohl.assemble import (NEAR, Group, Router, alternate, block, instantiate, islands,  # noqa: E402
-                           nearest_pin, put, ring_size, row, tie_supplies)
+                           command, label_ports, nearest_pin, put, ring_size, row, tie_supplies,
+                           write_block)
 from pohl.errors import DesignError  # noqa: E402
 from pohl.mos import mos_stack  # noqa: E402
 from pohl.render import device_size, load_sizes  # noqa: E402
 from pohl.route import box, draw, label  # noqa: E402
-from pohl.tech import default_tech  # noqa: E402
 
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "ibias", "b1", "b2", "b3", "rst", "vdd", "vss"]
 RESISTOR = "gallery_resistor_string_input"
@@ -135,7 +135,7 @@ def summing_switch(layout, tech, groups):
     router.route("rst", [nearest_pin(g["nsum"], "rst", 1e3)])
     router.route("rstn", [nearest_pin(g["psum"], "rstn", 1e3)])
     router.route("vss", [g["nsum"].ring.pins["vss"]])
-    return finish_cell(cell, tech, router, ["sa", "sb", "rst", "rstn", "vss"])
+    return label_ports(cell, tech, router, ["sa", "sb", "rst", "rstn", "vss"])
 
 
 def output_switch(layout, tech, groups):
@@ -161,16 +161,7 @@ def output_switch(layout, tech, groups):
     router.route("rst", [nearest_pin(g["nout"], "rst", -1e3), nearest_pin(g["pinv"], "rst", 1e3)])
     router.route("vdd", [g["pinv"].ring.pins["vdd"]])
     router.route("vss", [g["nout"].ring.pins["vss"]])
-    return finish_cell(cell, tech, router, ["outp", "outn", "rst", "rstn", "vdd", "vss"])
-
-
-def finish_cell(cell, tech, router, ports):
-    for port in ports:
-        if port not in router.drawn:
-            raise DesignError(f"the reset cell {cell.name} has no wire for port {port}")
-        layer, shape = router.drawn[port][0]
-        label(cell, tech, layer, port, shape.center())
-    return cell
+    return label_ports(cell, tech, router, ["outp", "outn", "rst", "rstn", "vdd", "vss"])
 
 
 # -----------------------------------------------------------------------------
@@ -780,22 +771,11 @@ def draw_integrator(layout, tech, sizes):
 
 
 def build(sizes_path, output):
-    tech = default_tech()
-    layout = db.Layout()
-    layout.dbu = tech.dbu
-    top_cell, _ = draw_integrator(layout, tech, load_sizes(sizes_path))
-
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
-    return top_cell
+    return write_block(draw_integrator, sizes_path, output)
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: layout.py SIZES OUTPUT_GDS", file=sys.stderr)
-        return 2
-    build(argv[1], argv[2])
-    return 0
+    return command(argv, build)
 
 
 if __name__ == "__main__":

@@ -5,19 +5,16 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from pohl.assemble import (NEAR, WIDE, Group, Router, alternate, block, instantiate,  # noqa: E402
-                           islands, join, nearest_pin, put, ring_size, row, tie_supplies)
+                           command, islands, join, label_ports, nearest_pin, put, ring_size, row,
+                           tie_supplies, write_block)
 from pohl.capacitor import capacitor_array  # noqa: E402
 from pohl.errors import DesignError  # noqa: E402
 from pohl.gallery import TRIM_PLATES as PLATES  # noqa: E402
 from pohl.mos import mos_stack  # noqa: E402
-from pohl.render import device_size, group_entry, load_sizes  # noqa: E402
-from pohl.route import label  # noqa: E402
-from pohl.tech import default_tech  # noqa: E402
+from pohl.render import device_size, group_entry  # noqa: E402
 
 PORTS = ["in", "out", "b1", "b2", "b3", "vdd", "vss"]
 
@@ -160,31 +157,16 @@ def draw(layout, tech, sizes):
     instantiate(top_cell, groups)
     router = route_all(top_cell, tech, groups)
 
-    for port in PORTS:
-        if port not in router.drawn:
-            raise DesignError(f"the trimcap layout has no wire for port {port}")
-        layer, shape = router.drawn[port][0]
-        label(top_cell, tech, layer, port, shape.center())
+    label_ports(top_cell, tech, router, PORTS)
     return top_cell, router
 
 
 def build(sizes_path, output):
-    tech = default_tech()
-    layout = db.Layout()
-    layout.dbu = tech.dbu
-    top_cell, _ = draw(layout, tech, load_sizes(sizes_path))
-
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
-    return top_cell
+    return write_block(draw, sizes_path, output)
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: layout.py SIZES OUTPUT_GDS", file=sys.stderr)
-        return 2
-    build(argv[1], argv[2])
-    return 0
+    return command(argv, build)
 
 
 if __name__ == "__main__":
