@@ -216,14 +216,18 @@ their state in this release.
      - ``.ci/run`` prints each stage's time and the total. At commit
        ``9f83f62`` on a clean clone held to two cores it took 389 s: 11 s to
        install, 82 s for the tests with the short sizing run and the
-       agreement, and 296 s for the sign-off run.
+       agreement, and 296 s for the sign-off run. With the trim array and
+       the integrator, at commit ``660f8c2`` held to two cores, it took
+       1118 s: 13 s to install, 340 s for the tests with the RC check, and
+       765 s for the sign-off run, of which 620 s are the benches (40
+       mismatch samples of ``trim``) and 145 s the three faults.
    * - 22
      - The compact mirror row could not be drawn as first written.
      - minor
      - The mirror and cascode rows of both sides share one ``ntap`` ring on
        the pair's ``ptap`` ring, with one Metal2 strap for each of ``d1a``
        and ``d1b``.
-     - Extracted wiring 4.8 fF on ``d1a`` and 4.4 fF on ``d1b``, against the 3 fF of the plan; in the pending row of ``loop_phase_margin``.
+     - Extracted wiring 4.8 fF on ``d1a`` and 4.4 fF on ``d1b``, against the 3 fF of the plan; in the pending row of ``sqnr``, since ``loop_phase_margin`` is met.
 
 5 Findings of the First OTA Layout
 ==================================
