@@ -11,7 +11,7 @@ import klayout.db as db
 
 from pohl.errors import DesignError
 from pohl.mos import geometry
-from pohl.render import group_entry, load_sizes
+from pohl.render import device_size, group_entry, load_sizes
 from pohl.ring import guard_ring
 from pohl.route import box, draw, label
 from pohl.tech import default_tech
@@ -34,6 +34,22 @@ class Group:
     ring: object = None
     ring_box: db.DBox = None
     pins: dict = field(default_factory=dict)
+
+
+# -----------------------------------------------------------------------------
+# Sizes
+# -----------------------------------------------------------------------------
+
+def count(sizes, group, branch=None):
+    return device_size(sizes, group, branch)[2]
+
+
+def even(sizes, group, branch, why):
+    fingers = count(sizes, group, branch)
+    if fingers % 2:
+        name = f"{group}.{branch}" if branch else group
+        raise DesignError(f"{name} has {fingers} fingers, which must be even: {why}")
+    return fingers
 
 
 # -----------------------------------------------------------------------------

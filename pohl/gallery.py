@@ -52,9 +52,9 @@ def smallest(tech, device):
     return min_w, min_l
 
 
-def ota_layout():
-    """The OTA's layout module, which holds the builders of its groups."""
-    spec = importlib.util.spec_from_file_location("ota_layout", OTA / "layout.py")
+def block_layout(name):
+    """A block's layout module, which holds the builders of its groups."""
+    spec = importlib.util.spec_from_file_location(f"{name}_layout", ROOT / "blocks" / name / "layout.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -115,7 +115,7 @@ def cells(tech, sizes_path=OTA / "sizes.toml"):
         "gallery_guard_ring_ntap": ("pmos", lambda layout, name: mos_row_min(layout, name, tech, "pmos"),
                                     RING_GAP),
     }
-    module, sizes = ota_layout(), load_sizes(sizes_path)
+    module, sizes = block_layout("ota"), load_sizes(sizes_path)
     for name, group in OTA_CELLS.items():
         table[name] = ota_cell(module, sizes, tech, group)
 

@@ -2,7 +2,6 @@
 # test_integrator_layout.py      integrator floorplan, labels and reset switches
 # -----------------------------------------------------------------------------
 
-import importlib.util
 import re
 from collections import Counter
 from pathlib import Path
@@ -12,6 +11,7 @@ import pytest
 
 from conftest import write_sizes
 from pohl.errors import DesignError
+from pohl.gallery import block_layout
 from pohl.render import load_sizes, render
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,15 +20,7 @@ NUMBER = re.compile(r"^([\d.]+)u$")
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 
-def load_layout():
-    """The integrator layout module, under a name apart from the blocks'."""
-    spec = importlib.util.spec_from_file_location("integrator_layout", INTEGRATOR / "layout.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-integrator_layout = load_layout()
+integrator_layout = block_layout("integrator")
 
 
 @pytest.fixture(scope="module")

@@ -2,7 +2,6 @@
 # test_trimcap.py      trim array netlist, layout and switch bench
 # -----------------------------------------------------------------------------
 
-import importlib.util
 import re
 import shutil
 import subprocess
@@ -13,6 +12,7 @@ import pytest
 
 from conftest import region, write_sizes
 from pohl.errors import DesignError
+from pohl.gallery import block_layout
 from pohl.render import load_sizes, render
 from sizing.corners import header, load_corners, spiceinit
 
@@ -21,16 +21,7 @@ TRIMCAP = ROOT / "blocks" / "trimcap"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 GDS = re.compile(r"^@n\.(\S+)\[gds\]\s*=\s*(\S+)\s*$")
 
-
-def load_layout():
-    """The trimcap layout module, under a name apart from the OTA's."""
-    spec = importlib.util.spec_from_file_location("trimcap_layout", TRIMCAP / "layout.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-trimcap_layout = load_layout()
+trimcap_layout = block_layout("trimcap")
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 

@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 
 import heapq
-import importlib.util
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from pohl import gallery  # noqa: E402
-from pohl.assemble import (NEAR, Group, Router, alternate, block, instantiate, islands,  # noqa: E402
+from pohl.assemble import (count, even, NEAR, Group, Router, alternate, block, instantiate, islands,  # noqa: E402
                            command, label_ports, nearest_pin, put, ring_size, row, tie_supplies,
                            write_block)
 from pohl.errors import DesignError  # noqa: E402
@@ -45,26 +44,8 @@ ASIDE      = 0.5    # cost of a grid step off the mirror image of the other side
 
 
 # -----------------------------------------------------------------------------
-# Sizes
-# -----------------------------------------------------------------------------
-
-def even(sizes, group, why):
-    fingers = device_size(sizes, group)[2]
-    if fingers % 2:
-        raise DesignError(f"{group} has {fingers} fingers, which must be even: {why}")
-    return fingers
-
-
-# -----------------------------------------------------------------------------
 # Blocks
 # -----------------------------------------------------------------------------
-
-def block_module(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_layout", ROOT / "blocks" / name / "layout.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
 
 def resistor(layout, tech):
     """The input resistor gallery cell, copied into layout."""
@@ -84,8 +65,8 @@ def resistor(layout, tech):
 
 def reset_groups(layout, tech, sizes):
     why = "each switch row ends on the same node at both sides"
-    switch_n = even(sizes, "reset_n", why)
-    switch_p = even(sizes, "reset_p", why)
+    switch_n = even(sizes, "reset_n", None, why)
+    switch_p = even(sizes, "reset_p", None, why)
     inverter_n = device_size(sizes, "inverter_n")[2]
     inverter_p = device_size(sizes, "inverter_p")[2]
 
@@ -749,8 +730,8 @@ def route_all(wiring, instances):
 
 def draw_integrator(layout, tech, sizes):
     """The integrator and its blocks drawn into layout; its top cell and instances."""
-    ota, _ = block_module("ota").draw(layout, tech, load_sizes(ROOT / "blocks" / "ota" / "sizes.toml"))
-    trimcap, trim_router = block_module("trimcap").draw(layout, tech,
+    ota, _ = gallery.block_layout("ota").draw(layout, tech, load_sizes(ROOT / "blocks" / "ota" / "sizes.toml"))
+    trimcap, trim_router = gallery.block_layout("trimcap").draw(layout, tech,
                                                          load_sizes(ROOT / "blocks" / "trimcap" / "sizes.toml"))
     switches = reset_groups(layout, tech, sizes)
     cells = {"ota": ota, "trimcap": trimcap, "resistor": resistor(layout, tech),

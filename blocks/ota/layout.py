@@ -8,32 +8,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from pohl import centroid  # noqa: E402
-from pohl.assemble import (NEAR, WIDE, Group, Router, alternate, block, chain, instantiate,  # noqa: E402
+from pohl.assemble import (count, even, NEAR, WIDE, Group, Router, alternate, block, chain, instantiate,  # noqa: E402
                            command, islands, join, label_ports, nearest_pin, ring_size, row, settle,
                            tie_supplies, write_block)
 from pohl.errors import DesignError  # noqa: E402
 from pohl.mos import geometry, mos_row, mos_stack  # noqa: E402
-from pohl.render import device_size, group_entry  # noqa: E402
+from pohl.render import group_entry  # noqa: E402
 
 PORTS = ["inp", "inn", "outp", "outn", "sense_p", "sense_n", "vcm", "ibias", "vdd", "vss"]
 
 BIAS_ROWS = 4       # fixed, so that the netlist's dummy lines hold at every size
-
-
-# -----------------------------------------------------------------------------
-# Sizes
-# -----------------------------------------------------------------------------
-
-def count(sizes, group, branch=None):
-    return device_size(sizes, group, branch)[2]
-
-
-def even(sizes, group, branch, why):
-    fingers = count(sizes, group, branch)
-    if fingers % 2:
-        name = f"{group}.{branch}" if branch else group
-        raise DesignError(f"{name} has {fingers} fingers, which must be even: {why}")
-    return fingers
 
 
 # -----------------------------------------------------------------------------

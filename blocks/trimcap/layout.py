@@ -7,14 +7,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from pohl.assemble import (NEAR, WIDE, Group, Router, alternate, block, instantiate,  # noqa: E402
+from pohl.assemble import (count, even, NEAR, WIDE, Group, Router, alternate, block, instantiate,  # noqa: E402
                            command, islands, join, label_ports, nearest_pin, put, ring_size, row,
                            tie_supplies, write_block)
 from pohl.capacitor import capacitor_array  # noqa: E402
 from pohl.errors import DesignError  # noqa: E402
 from pohl.gallery import TRIM_PLATES as PLATES  # noqa: E402
 from pohl.mos import mos_stack  # noqa: E402
-from pohl.render import device_size, group_entry  # noqa: E402
+from pohl.render import group_entry  # noqa: E402
 
 PORTS = ["in", "out", "b1", "b2", "b3", "vdd", "vss"]
 
@@ -24,28 +24,13 @@ BITS = [("b1", "b1n", "p1"), ("b2", "b2n", "p2"), ("b3", "b3n", "p4")]
 
 
 # -----------------------------------------------------------------------------
-# Sizes
-# -----------------------------------------------------------------------------
-
-def count(sizes, group):
-    return device_size(sizes, group)[2]
-
-
-def even(sizes, group, why):
-    fingers = count(sizes, group)
-    if fingers % 2:
-        raise DesignError(f"{group} has {fingers} fingers, which must be even: {why}")
-    return fingers
-
-
-# -----------------------------------------------------------------------------
 # Groups
 # -----------------------------------------------------------------------------
 
 def nmos_bank(layout, tech, sizes):
     """Gate NMOS of the three switches, with the pull-downs and the inverter
     NMOS in two rows above them."""
-    switch = even(sizes, "switch_n", "each switch row part ends on out at both sides")
+    switch = even(sizes, "switch_n", None, "each switch row part ends on out at both sides")
     switches = join(*(alternate(switch, "out", plate, bit) for bit, _, plate in BITS))
     pulldown = count(sizes, "pulldown")
     pulldowns = islands("vss", *(block(plate, inverted, pulldown, "vss", "left") for _, inverted, plate in BITS))
@@ -60,7 +45,7 @@ def nmos_bank(layout, tech, sizes):
 def pmos_switches(layout, tech, sizes):
     """Gate PMOS of the three switches in the n-well on out. Each switch
     ends on its plate node, so that no dummy has both ends on out."""
-    switch = even(sizes, "switch_p", "each switch ends on its plate node at both sides")
+    switch = even(sizes, "switch_p", None, "each switch ends on its plate node at both sides")
     gates, diffusions = [None], ["out"]
     for _, inverted, plate in BITS:
         part_gates, part_diffusions = alternate(switch, plate, "out", inverted)
