@@ -8,8 +8,9 @@ Vb2    b2     0      pulse(0 {vdd} {4 * t_phase} {t_edge} {t_edge} {4 * t_phase 
 Vb3    b3     0      pulse(0 {vdd} {8 * t_phase} {t_edge} {t_edge} {8 * t_phase - t_edge} {16 * t_phase})
 
 .control
-* sourced scripts see the project through this variable alone
-set project_root = $ROOT
+* Sourced scripts see the project through this variable alone; setcs keeps
+* the case of the path, which set would lower.
+setcs project_root = $ROOT
 source $ROOT/build/trim/table.ctl
 let tran_stop = 16 * t_phase
 tran 0.1n $&tran_stop

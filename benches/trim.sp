@@ -8,8 +8,9 @@ Vb2    b2     0      {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vb3    b3     0      {vdd * floor(code / 4)}
 
 .control
-* sourced scripts see the project through this variable alone
-set project_root = $ROOT
+* Sourced scripts see the project through this variable alone; setcs keeps
+* the case of the path, which set would lower.
+setcs project_root = $ROOT
 source $ROOT/build/trim/table.ctl
 source $ROOT/benches/calibrate.ctl
 

@@ -325,7 +325,9 @@ Two traps of ngspice's control language were found. An ``option temp`` set
 inside a sourced script does not reach the circuit, so the trim bench makes
 its temperature move itself. ``$ROOT``, which signoff writes into a deck,
 is not seen inside a script that the deck sources, so each deck sets
-``project_root`` for its scripts.
+``project_root`` for its scripts with ``setcs``, because ``set`` lowers the
+case of the path and the scripts were not found in a clone whose folder name
+holds capitals.
 
 The loop-gain bench builds the integrator from its extracted cells, so the
 wiring between the cells (5.6 fF on ``sa`` and 8.8 fF on ``outp`` at the top

@@ -49,12 +49,12 @@ def range_error(ladder, rows):
     return worst
 
 
-def run_control(folder, rows, body):
+def run_control(folder, rows, body, root=ROOT):
     """A control block run after the table's script, with ROOT at the project."""
     trim.write_script(rows, folder / "table.ctl", "a test table")
-    deck = "\n".join(["* control test", "R1 a 0 1k", "V1 a 0 1", ".control", "op", "set project_root = $ROOT",
+    deck = "\n".join(["* control test", "R1 a 0 1k", "V1 a 0 1", ".control", "op", "setcs project_root = $ROOT",
                       f"source {folder / 'table.ctl'}", body, ".endc", ".end", ""])
-    (folder / "run.sp").write_text(deck.replace("$ROOT", str(ROOT)))
+    (folder / "run.sp").write_text(deck.replace("$ROOT", str(root)))
     environment = dict(os.environ, ROOT=str(ROOT))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=120, env=environment)
@@ -232,3 +232,15 @@ def test_wrong_trim_table_patch_swaps_codes_3_and_4(tmp_path):
     bad = trim.read_table(target / "trim_table.csv")
     changed = [(first[2], second[2]) for first, second in zip(good, bad) if first != second]
     assert sorted(changed) == [(3, 4), (4, 3)]
+
+
+@needs_ngspice
+def test_scripts_found_under_a_path_with_capitals(tmp_path):
+    """A clone may sit in a folder whose name holds capitals."""
+    root = tmp_path / "Project"
+    (root / "benches").mkdir(parents=True)
+    for name in ("lookup.ctl", "range.ctl"):
+        shutil.copy(ROOT / "benches" / name, root / "benches")
+    rows = trim.bins(LADDER)
+    _, figures = run_control(tmp_path, rows, range_body(LADDER), root=root)
+    assert figures["range_error_pct"] == [pytest.approx(range_error(LADDER, rows), abs=1e-3)]
