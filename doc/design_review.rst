@@ -6,8 +6,9 @@ POHL RC Integrator Design Review
 =======
 
 This table follows every finding of the design review of the architecture,
-of a second review of the plan and of the review of the OTA revision, through
-to the fix and to the test or run that covers it. A finding whose part belongs to a later release step says so,
+of a second review of the plan, of the review of the OTA revision and of the
+review of the integrator as built, through to the fix and to the test or run
+that covers it. A finding whose part belongs to a later release step says so,
 and its row stays open in the pending list of the sign-off configuration.
 Figures are from the sign-off run named in the OTA datasheet, section 4, on
 the extracted ``ota``, unless a row names another run.
@@ -332,3 +333,72 @@ holds capitals.
 The loop-gain bench builds the integrator from its extracted cells, so the
 wiring between the cells (5.6 fF on ``sa`` and 8.8 fF on ``outp`` at the top
 level) is not in it. Its worst margin, 77.5 deg, leaves room for that.
+
+
+8 Findings of the Review of the Integrator as Built
+====================================================
+
+The five findings of the review of the integrator signed off at commit
+``ab59a41`` are listed below with their state in this release. The figures
+of finding 24 are from the sign-off run named in the integrator datasheet,
+section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The RC rows judge a ramp figure that reads the time constant 4.8 %
+       to 5.8 % long, so a part that passes every RC row is 8 % to 9.5 %
+       short in band at ``cold`` and ``hot``.
+     - serious
+     - The rows judge the in-band RC at 10 MHz, taken by an AC analysis
+       inside the bench; the calibration measures it and the table comes
+       from its ladder.
+     - Later step (the in-band RC of the ``trim`` and ``ladder`` benches);
+       pending row ``pohl:miss:inband_rc``.
+   * - 24
+     - Two dummies of the output reset, with gate, source and body on
+       ``outp`` and drain on ``outn``, form a diode across the outputs and
+       clamp one polarity; the summing-node reset has the same structure.
+     - serious
+     - Every dummy gate on the rail that holds it off, refused otherwise
+       by the primitives; the reset PMOS wells on ``vdd``; the reset
+       switches widened to four fingers to keep 5 kohm at ``cold``; project
+       row ``dc_transfer`` in both polarities at every corner.
+     - ``dc_transfer`` met at every corner. Fault ``gated_reset_dummies``
+       puts the old dummies back and fails it. Project rows
+       ``reset_resistance`` and ``reset_clear`` on the new ``reset`` bench.
+       Tests of the refusal and of every block's dummy gates.
+   * - 25
+     - A trim span widened to spare a step at each end fails
+       ``rc_trim_range`` on quantisation alone (11.7 % first step).
+     - serious
+     - The rule is dropped; the ladder is centred on the in-band target at
+       ``typical`` with its largest step at about 7.5 % or less, and the
+       datasheet gives how far each extreme corner lies inside its ends.
+     - Later step (the in-band RC issue); pending row
+       ``pohl:miss:inband_rc``.
+   * - 26
+     - No offered stand-in for the in-band figure is both accurate and
+       immune to offset: an extrapolated slope reads 0.8 % to 1.9 % short,
+       and an open-loop AC run sits at the loaded gain times the offset.
+     - serious
+     - AC only, with a DC servo in the bench that holds the differential
+       output at zero, its unity gain at or below 1 kHz.
+     - Later step (the 20 mV offset test and the comparison with a
+       separate AC run); pending row ``pohl:miss:inband_rc``.
+   * - 27
+     - The loop's margin ignores the integrators' measured phase, 15 deg
+       to 21 deg beyond 90 deg at 30 MHz.
+     - serious for the stretch row
+     - The loop carries each integrator's measured phase and the
+       comparator's half-period delay, compensates the excess delay and is
+       simulated for stability at every corner.
+     - Later step (the behavioural loop); pending row
+       ``pohl:stretch:sqnr``.

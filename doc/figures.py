@@ -218,6 +218,14 @@ def integrator_rst(commit, stamp):
             margins = log_values(folder, "pm_deg")
             loop_rows.append([corner, str(code), cell(log_values(folder, "diff_ugf_mhz"), digits=4),
                               cell(margins, 0), cell(log_values(folder, "cm_ugf_mhz"), digits=4), cell(margins, 1)])
+    transfer_rows = []
+    for corner in CORNERS:
+        transfer, reset = f"transfer/{corner}", f"reset/{corner}"
+        transfer_rows.append([corner, cell(log_values(transfer, "peak_gain"), digits=4),
+                              cell(log_values(transfer, "reach_positive_v")),
+                              cell(log_values(transfer, "reach_negative_v")),
+                              cell(log_values(reset, "ron_output_kohm")), cell(log_values(reset, "ron_summing_kohm")),
+                              cell(log_values(reset, "residual_pct"), digits=2)])
     report = json.loads((RUN / "report.json").read_text())
     area = report.get("figures", {}).get("integrator.area_um2")
     spread = (f"{min(samples):+.2f} % to {max(samples):+.2f} %" if samples else "not measured")
@@ -246,6 +254,16 @@ def integrator_rst(commit, stamp):
         "at least 45 deg).",
         "",
         rst_table(["Corner", "Code", "Diff. UGF", "Diff. PM", "CM UGF", "CM PM"], loop_rows),
+        "",
+        "The ``transfer`` bench gives the peak DC gain into the 50 kohm loads and the",
+        "differential output (V) of each sign where that gain has halved (row",
+        "``dc_transfer``, at least 0.30 V). The ``reset`` bench gives the resistance",
+        "(kohm) of the output and the summing-node switch (row ``reset_resistance``, at",
+        "most 5 kohm) and the share (%) of the arrays' differential charge left after",
+        "the 6 ns reset (row ``reset_clear``, at most 1 %).",
+        "",
+        rst_table(["Corner", "Peak gain", "Reach + (V)", "Reach - (V)", "Output switch", "Summing switch",
+                   "Left (%)"], transfer_rows),
         "",
         f"The layout area is {area:.0f} um2." if area else "The layout area was not reported.",
         "",

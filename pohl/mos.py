@@ -50,6 +50,18 @@ def check_dummies(caller, dummies):
         raise DesignError(f"{caller}: dummies = {dummies!r} is below the minimum 1 at each end")
 
 
+def check_off_net(caller, device, off_net):
+    """The net of every dummy gate, which must be the rail that holds the
+    device off: a dummy gated by a signal net turns on once that net moves."""
+    rail = SUPPLY[device]
+    if off_net is None:
+        return rail
+    if off_net != rail:
+        raise DesignError(f"{caller}: off_net = {off_net!r} would not hold the {device} dummies off; "
+                          f"their gates must be on {rail}")
+    return off_net
+
+
 def check_diffusions(caller, rows, supplies):
     """A finger with source and drain on one signal net would be extracted
     with that net's whole diffusion area a second time."""
@@ -210,13 +222,14 @@ class Crowded(Exception):
     """A net whose tracks found no room for a jumper on shared levels."""
 
 
-def draw_rows(layout, name, device, rows, off_net, bulk, ports, tech, caller="mos"):
+def draw_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, caller="mos"):
     """Draw rows of fingers stacked upwards, as in stack_rows; a net whose
     tracks cannot be joined on shared levels is given levels of its own."""
+    off_net = check_off_net(caller, device, off_net)
     alone = set()
     while True:
         try:
-            return stack_rows(layout, name, device, rows, off_net, bulk, ports, tech, caller, alone)
+            return stack_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, caller, alone)
         except Crowded as crowded:
             net = crowded.args[0]
             if net in alone:
@@ -224,7 +237,7 @@ def draw_rows(layout, name, device, rows, off_net, bulk, ports, tech, caller="mo
             alone.add(net)
 
 
-def stack_rows(layout, name, device, rows, off_net, bulk, ports, tech, caller, alone):
+def stack_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, caller, alone):
     """Draw rows of fingers stacked upwards; each row is a dict with gates
     (None for a dummy), diffusions, w, l and optionally flip (gate side
     down), bars (gate nets joined by poly), landing ({net: x} of a bar's
@@ -243,7 +256,7 @@ def stack_rows(layout, name, device, rows, off_net, bulk, ports, tech, caller, a
     endcap, metal_space = rule("M1_c1"), rule("M1_b")
     via, via_cap, via_space = rule("V1_a"), rule("V1_c1"), rule("V1_b")
     space = rule("Mn_b")
-    supplies = {off_net, bulk}
+    supplies = {off_net, outer, bulk}
     check_diffusions(caller, rows, supplies)
     overhang = max(via / 2 + rule("Mn_c1"), (contact + 2 * rule("Cnt_c")) / 2)
     track = max(rule("Mn_a"), via + 2 * rule("Mn_c"))
@@ -434,6 +447,9 @@ def stack_rows(layout, name, device, rows, off_net, bulk, ports, tech, caller, a
                     y = track_of[("gate", net)]
                     put("Metal1", x - column / 2, head_low, x + column / 2, y + via / 2 + via_cap)
                     vias.append((x, base + (-y if flip else y), net))
+            if row["gates"][index] is None and net != off_net:
+                raise DesignError(f"{caller}: dummy finger {index} of {name} has its gate on {net}, "
+                                  f"not on {off_net}")
             devices.append(device_line(len(devices), diffusions[index], net, diffusions[index + 1],
                                        bulk, device, w, l))
         for net, first, last in plan["runs"]:
@@ -544,11 +560,12 @@ def stack_rows(layout, name, device, rows, off_net, bulk, ports, tech, caller, a
 # Primitives
 # -----------------------------------------------------------------------------
 
-def mos_row(layout, name, device, w, l, gates, diffusions, dummies=1, off_net=None, bulk=None, bars=(),
-            flip=False, order=(), tech=None):
+def mos_row(layout, name, device, w, l, gates, diffusions, dummies=1, off_net=None, outer=None, bulk=None,
+            bars=(), flip=False, order=(), tech=None):
     """One row of fingers on continuous diffusion; finger i lies between
     diffusions[i] and diffusions[i + 1]. Each end dummy lies between the end
-    diffusion and an outer diffusion on off_net, with its gate tied to it."""
+    diffusion and an outer diffusion on outer, with its gate on off_net,
+    the device's supply."""
     tech = tech or default_tech()
     check_size("mos_row", tech, device, w, l)
     check_dummies("mos_row", dummies)
@@ -557,29 +574,31 @@ def mos_row(layout, name, device, w, l, gates, diffusions, dummies=1, off_net=No
     if not isinstance(diffusions, (list, tuple)) or len(diffusions) != len(gates) + 1:
         raise DesignError(f"mos_row: {len(gates)} gates need {len(gates) + 1} diffusions, "
                           f"not {len(diffusions) if isinstance(diffusions, (list, tuple)) else diffusions!r}")
-    off_net = check_net("mos_row", "off_net", off_net or SUPPLY[device])
+    off_net = check_off_net("mos_row", device, off_net)
+    outer = check_net("mos_row", "outer", outer or off_net)
     bulk = check_net("mos_row", "bulk", bulk or SUPPLY[device])
     for net in list(gates) + list(diffusions):
         check_net("mos_row", "net", net)
 
     fingers, padded = centroid.pad(gates, diffusions, dummies)
-    padded = [off_net if net is centroid.OUTER else net for net in padded]
-    ports = unique(list(gates) + list(diffusions) + [off_net, bulk])
+    padded = [outer if net is centroid.OUTER else net for net in padded]
+    ports = unique(list(gates) + list(diffusions) + [off_net, outer, bulk])
     row = dict(gates=fingers, diffusions=padded, w=w, l=l, bars=tuple(bars), flip=flip, order=tuple(order))
-    return draw_rows(layout, name, device, [row], off_net, bulk, ports, tech, "mos_row")
+    return draw_rows(layout, name, device, [row], off_net, outer, bulk, ports, tech, "mos_row")
 
 
-def mos_stack(layout, name, device, rows, off_net=None, bulk=None, tech=None):
+def mos_stack(layout, name, device, rows, off_net=None, outer=None, bulk=None, tech=None):
     """Rows of their own finger sizes, stacked upwards. Each row gives every
-    finger, None for a dummy, and must begin and end with a dummy whose
-    outer diffusion is off_net."""
+    finger, None for a dummy gated by off_net, and must begin and end with
+    a dummy whose outer diffusion is outer."""
     tech = tech or default_tech()
     caller = "mos_stack"
     if not isinstance(rows, (list, tuple)) or not rows:
         raise DesignError(f"{caller}: rows = {rows!r} needs at least 1 row")
     if device not in MODELS:
         raise DesignError(f"{caller}: device = {device!r} is not nmos or pmos")
-    off_net = check_net(caller, "off_net", off_net or SUPPLY[device])
+    off_net = check_off_net(caller, device, off_net)
+    outer = check_net(caller, "outer", outer or off_net)
     bulk = check_net(caller, "bulk", bulk or SUPPLY[device])
     gate_nets, diffusion_nets = [], []
     for number, row in enumerate(rows):
@@ -593,17 +612,17 @@ def mos_stack(layout, name, device, rows, off_net=None, bulk=None, tech=None):
         if not isinstance(diffusions, (list, tuple)) or len(diffusions) != len(gates) + 1:
             raise DesignError(f"{caller}: row {number} has {len(gates)} gates, so it needs "
                               f"{len(gates) + 1} diffusions")
-        if gates[0] is not None or gates[-1] is not None or diffusions[0] != off_net or diffusions[-1] != off_net:
-            raise DesignError(f"{caller}: row {number} must begin and end with a dummy on {off_net}")
+        if gates[0] is not None or gates[-1] is not None or diffusions[0] != outer or diffusions[-1] != outer:
+            raise DesignError(f"{caller}: row {number} must begin and end with a dummy on {outer}")
         for net in [gate for gate in gates if gate is not None] + list(diffusions):
             check_net(caller, "net", net)
         gate_nets += [gate for gate in gates if gate is not None]
         diffusion_nets += list(diffusions)
-    ports = unique(gate_nets + diffusion_nets + [off_net, bulk])
-    return draw_rows(layout, name, device, [dict(row) for row in rows], off_net, bulk, ports, tech, caller)
+    ports = unique(gate_nets + diffusion_nets + [off_net, outer, bulk])
+    return draw_rows(layout, name, device, [dict(row) for row in rows], off_net, outer, bulk, ports, tech, caller)
 
 
-def matched(caller, layout, name, device, w, l, counts, gate_of, source, rows, dummies, off_net, bulk,
+def matched(caller, layout, name, device, w, l, counts, gate_of, source, rows, dummies, off_net, outer, bulk,
             ports, tech, drain_ends=False, flip=False):
     """Common-centroid rows of devices keyed by drain net."""
     try:
@@ -613,14 +632,14 @@ def matched(caller, layout, name, device, w, l, counts, gate_of, source, rows, d
     spec = []
     for row in pattern:
         gates = [None if finger is centroid.DUMMY else gate_of[finger] for finger in row.fingers]
-        diffusions = [source if net == centroid.SOURCE else off_net if net is centroid.OUTER else net
+        diffusions = [source if net == centroid.SOURCE else outer if net is centroid.OUTER else net
                       for net in row.diffusions]
         spec.append(dict(gates=gates, diffusions=diffusions, w=w, l=l, flip=flip))
-    return draw_rows(layout, name, device, spec, off_net, bulk, ports, tech, caller)
+    return draw_rows(layout, name, device, spec, off_net, outer, bulk, ports, tech, caller)
 
 
 def current_mirror(layout, name, device, w, l, ratio=(1, 5), fingers_per_unit=1, input="in",
-                   output="out", source=None, dummies=1, off_net=None, bulk=None, rows=None,
+                   output="out", source=None, dummies=1, off_net=None, outer=None, bulk=None, rows=None,
                    drain_ends=False, tech=None):
     """Diode-connected input and an output in common centroid; ratio is
     (input units, output units) of fingers_per_unit fingers each."""
@@ -634,7 +653,8 @@ def current_mirror(layout, name, device, w, l, ratio=(1, 5), fingers_per_unit=1,
     if isinstance(fingers_per_unit, bool) or not isinstance(fingers_per_unit, int) or fingers_per_unit < 1:
         raise DesignError(f"{caller}: fingers_per_unit = {fingers_per_unit!r} is below the minimum 1")
     source = check_net(caller, "source", source or SUPPLY[device])
-    off_net = check_net(caller, "off_net", off_net or SUPPLY[device])
+    off_net = check_off_net(caller, device, off_net)
+    outer = check_net(caller, "outer", outer or off_net)
     bulk = check_net(caller, "bulk", bulk or SUPPLY[device])
     check_net(caller, "input", input)
     check_net(caller, "output", output)
@@ -642,13 +662,13 @@ def current_mirror(layout, name, device, w, l, ratio=(1, 5), fingers_per_unit=1,
         raise DesignError(f"{caller}: input, output and source must be three nets, not {input}, {output}, {source}")
 
     counts = {input: ratio[0] * fingers_per_unit, output: ratio[1] * fingers_per_unit}
-    ports = unique([input, output, source, off_net, bulk])
+    ports = unique([input, output, source, off_net, outer, bulk])
     return matched(caller, layout, name, device, w, l, counts, {input: input, output: input}, source,
-                   rows, dummies, off_net, bulk, ports, tech, drain_ends)
+                   rows, dummies, off_net, outer, bulk, ports, tech, drain_ends)
 
 
 def differential_pair(layout, name, device, w, l, fingers, style="ABBA", gates=("inp", "inn"),
-                      drains=("da", "db"), source="tail", dummies=1, off_net=None, bulk=None,
+                      drains=("da", "db"), source="tail", dummies=1, off_net=None, outer=None, bulk=None,
                       drain_ends=False, flip=False, tech=None):
     """Two matched devices on a common source; fingers per device in total,
     ABBA in one row or cross-coupled in two rows."""
@@ -666,10 +686,11 @@ def differential_pair(layout, name, device, w, l, fingers, style="ABBA", gates=(
         check_net(caller, "net", net)
     if len(set(drains) | {source}) < 3:
         raise DesignError(f"{caller}: drains and source must be three nets, not {drains}, {source}")
-    off_net = check_net(caller, "off_net", off_net or SUPPLY[device])
+    off_net = check_off_net(caller, device, off_net)
+    outer = check_net(caller, "outer", outer or off_net)
     bulk = check_net(caller, "bulk", bulk or SUPPLY[device])
 
     counts = {drains[0]: fingers, drains[1]: fingers}
-    ports = unique(list(gates) + list(drains) + [source, off_net, bulk])
+    ports = unique(list(gates) + list(drains) + [source, off_net, outer, bulk])
     return matched(caller, layout, name, device, w, l, counts, dict(zip(drains, gates)), source,
-                   1 if style == "ABBA" else 2, dummies, off_net, bulk, ports, tech, drain_ends, flip)
+                   1 if style == "ABBA" else 2, dummies, off_net, outer, bulk, ports, tech, drain_ends, flip)

@@ -19,6 +19,7 @@ from sizing.corners import Corner, header, spiceinit
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 MODEL = CASES / "ota_model.sp"
+INTEGRATOR_MODEL = CASES / "integrator_model.sp"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
@@ -35,9 +36,9 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text(spiceinit())
 
 
-def run_bench(bench, tmp_path, deck_params=None, **params):
-    """Run a bench on the behavioural OTA at the typical corner; figures by name."""
-    model = MODEL.read_text()
+def run_bench(bench, tmp_path, deck_params=None, model=MODEL, **params):
+    """Run a bench on a behavioural cell at the typical corner; figures by name."""
+    model = model.read_text()
     for name, value in params.items():
         model, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", model)
         assert count == 1, f"the model has no parameter {name}"
@@ -323,3 +324,64 @@ def test_op_bench_needs_its_environment(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "op.py")], cwd=tmp_path, env=environment,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0 and "SIGNOFF_HEADER is not set" in result.stderr
+
+
+# -----------------------------------------------------------------------------
+# transfer
+# -----------------------------------------------------------------------------
+# The model's outputs carry ro in parallel with the bench's 50 kohm loads, so
+# the differential output is 2 r i tanh(gm vid / i) for the limit i of its
+# sign, and the gain halves where tanh reaches 1/sqrt(2).
+
+LOAD = 20e3 * 50e3 / 70e3
+
+
+def reach(limit):
+    return 2 * LOAD * limit / math.sqrt(2)
+
+
+@pytest.mark.parametrize("iup, idown", [(14.6e-6, 15.1e-6), (15.1e-6, 14.6e-6), (10e-6, 25e-6)])
+def test_transfer_reach_matches_hand_calculation(tmp_path, iup, idown):
+    figures = run_bench("transfer.sp", tmp_path, model=INTEGRATOR_MODEL, iup=iup, idown=idown)
+    assert figures["peak_gain"][0] == pytest.approx(2 * 1e-3 * LOAD, rel=0.005)
+    assert figures["reach_positive_v"][0] == pytest.approx(reach(iup), rel=0.005)
+    assert figures["reach_negative_v"][0] == pytest.approx(reach(idown), rel=0.005)
+    assert sorted(figures["reach_v"]) == pytest.approx(sorted([reach(iup), reach(idown)]), rel=0.005)
+
+
+def test_transfer_without_the_integrator_prints_no_figure(tmp_path):
+    missing = tmp_path / "model.sp"
+    missing.write_text(INTEGRATOR_MODEL.read_text().replace(".subckt integrator ", ".subckt other "))
+    figures = run_bench("transfer.sp", tmp_path, model=missing)
+    assert "reach_v" not in figures
+
+
+# -----------------------------------------------------------------------------
+# reset
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rout, rsum", [(3e3, 6e3), (6e3, 3e3), (5.05e3, 4.95e3)])
+def test_reset_resistance_matches_the_switches(tmp_path, rout, rsum):
+    figures = run_bench("reset.sp", tmp_path, model=INTEGRATOR_MODEL, rout=rout, rsum=rsum)
+    assert figures["ron_output_kohm"][0] == pytest.approx(rout / 1e3, rel=0.005)
+    assert figures["ron_summing_kohm"][0] == pytest.approx(rsum / 1e3, rel=0.005)
+    assert figures["ron_kohm"] == pytest.approx([rout / 1e3, rsum / 1e3], rel=0.005)
+
+
+@pytest.mark.parametrize("switch", [15e3, 20e3])
+def test_reset_residual_matches_hand_calculation(tmp_path, switch):
+    """With the OTA off, the charge on the two arrays decays through the
+    output switch and loads on one side and the summing-node switch and
+    input resistors on the other, in series: tau = C (1 / Gout + 1 / Gsum)."""
+    figures = run_bench("reset.sp", tmp_path, model=INTEGRATOR_MODEL, rout=switch, rsum=switch)
+    g_out = 2 / switch + 1 / LOAD
+    g_sum = 2 / switch + 1 / 50e3
+    tau = 100e-15 * (1 / g_out + 1 / g_sum)
+    assert figures["residual_pct"][0] == pytest.approx(100 * math.exp(-6e-9 / tau), rel=0.05)
+
+
+def test_reset_without_summing_nodes_prints_no_figure(tmp_path):
+    renamed = tmp_path / "model.sp"
+    renamed.write_text(re.sub(r"\bs([ab])\b", r"q\1", INTEGRATOR_MODEL.read_text()))
+    figures = run_bench("reset.sp", tmp_path, model=renamed)
+    assert "ron_summing_kohm" not in figures and "residual_pct" not in figures

@@ -26,15 +26,15 @@ def integrator():
     return render((folder / "integrator.spice").read_text(), load_sizes(folder / "sizes.toml"))
 
 
-def run_trim(folder, netlist, corner="typical"):
-    """The trim bench on the schematic netlists; figures by name."""
+def run_deck(folder, text, netlist, corner="typical"):
+    """A deck on the schematic netlists; the run and its figures by name."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     missing = [cell for cell in CELLS if not (BUILD / f"{cell}.spice").is_file()]
     assert not missing, f"build the netlists first (make): {missing}"
     (folder / "integrator.spice").write_text(netlist)
     includes = "".join(f".include {BUILD / cell}.spice\n" for cell in CELLS) + ".include integrator.spice\n"
-    title, body = (ROOT / "benches" / "trim.sp").read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
+    title, body = text.replace("$ROOT", str(ROOT)).split("\n", 1)
     (folder / "run.sp").write_text(f"{title}\n{header(load_corners()[corner])}{includes}{body}")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=600, env=dict(os.environ, ROOT=str(ROOT)))
@@ -44,6 +44,11 @@ def run_trim(folder, netlist, corner="typical"):
         if match:
             figures.setdefault(match.group(1), []).append(float(match.group(2)))
     return result, figures
+
+
+def run_trim(folder, netlist, corner="typical"):
+    """The trim bench on the schematic netlists; figures by name."""
+    return run_deck(folder, (ROOT / "benches" / "trim.sp").read_text(), netlist, corner)
 
 
 @pytest.fixture(scope="module")
@@ -68,3 +73,66 @@ def test_offset_at_one_input_leaves_rc(tmp_path, plain):
     assert figures["code"] == plain["code"]
     for moved, base in zip(figures["rc_error_pct"], plain["rc_error_pct"], strict=True):
         assert abs(moved - base) < 0.5
+
+
+# -----------------------------------------------------------------------------
+# Reset switches and DC transfer against a second method
+# -----------------------------------------------------------------------------
+
+GDS = re.compile(r"^@n\.(\S+)\[gds\]\s*=\s*(\S+)\s*$")
+BIAS = """* operating point of the output reset
+.param vcm_level = 0.6
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 {vcm_level}
+.include $ROOT/benches/ideal_ibias.inc
+Vb1 b1 0 {vdd}
+Vb2 b2 0 {vdd}
+Vb3 b3 0 {vdd}
+Vrst rst 0 {vdd}
+Vinp inp 0 {vcm_level}
+Vinn inn 0 {vcm_level}
+Voutp outp 0 {vcm_level}
+Voutn outn 0 {vcm_level}
+Xdut inp inn outp outn vcm ibias b1 b2 b3 rst vdd vss integrator
+"""
+
+
+def test_reset_bench_matches_operating_point(tmp_path):
+    """The output switch's figure against 1/sum(gds) of its fingers at the
+    kit's operating point, at cold, where it is highest."""
+    netlist = integrator()
+    _, bench = run_deck(tmp_path / "bench", (ROOT / "benches" / "reset.sp").read_text(), netlist, "cold")
+    fingers = [line.split()[0].lower() for line in netlist.splitlines() if re.match(r"XMRO[NP]_", line)]
+    probes = "\n".join(f"print @n.xdut.{name}.n{'sg13_lv_pmos' if name[4] == 'p' else 'sg13_lv_nmos'}[gds]"
+                       for name in fingers)
+    result, _ = run_deck(tmp_path / "hand", BIAS + f".control\nop\n{probes}\n.endc\n.end\n", netlist, "cold")
+    conductances = [float(match.group(2)) for match in map(GDS.match, result.stdout.splitlines()) if match]
+    assert len(conductances) == len(fingers) >= 4
+    hand = 1e-3 / sum(conductances)
+    assert bench["ron_output_kohm"][0] == pytest.approx(hand, rel=0.02)
+    assert bench["ron_kohm"][1] == pytest.approx(bench["ron_output_kohm"][0], rel=0.05)
+
+
+def test_transfer_reach_matches_small_signal_gain(tmp_path):
+    """The DC sweep's half-gain points against AC runs: at the input where
+    the sweep puts each reach, the AC gain is half the AC gain at zero input,
+    which is the sweep's peak."""
+    text = (ROOT / "benches" / "transfer.sp").read_text()
+    _, bench = run_deck(tmp_path / "bench", text, integrator())
+    levels = {"positive": bench["reach_positive_v"][0], "negative": -bench["reach_negative_v"][0]}
+    control = [".control", "dc Vid -0.1 0.1 0.05m", "let vod = v(outp) - v(outn)"]
+    for name, level in levels.items():
+        control.append(f"meas dc input_{name} find v(vid) when vod={level}")
+    control.append("set sweep = $curplot")
+    for name in ("zero", *levels):
+        level = "0" if name == "zero" else f"{{$sweep}}.input_{name}"
+        control += [f"let level = {level}", "alter vid dc = $&level", "ac lin 1 1 1",
+                    f"let ac_gain_{name} = -real(v(outp) - v(outn))", f'echo "ac_gain_{name} = $&ac_gain_{name}"']
+    control += [".endc", ".end", ""]
+    deck = text.split(".control")[0].replace("Vid    vid    0      0", "Vid    vid    0      dc 0 ac 1")
+    _, second = run_deck(tmp_path / "second", deck + "\n".join(control), integrator())
+    peak = second["ac_gain_zero"][0]
+    assert peak == pytest.approx(bench["peak_gain"][0], rel=0.01)
+    assert second["ac_gain_positive"][0] == pytest.approx(peak / 2, rel=0.02)
+    assert second["ac_gain_negative"][0] == pytest.approx(peak / 2, rel=0.02)

@@ -92,20 +92,17 @@ def test_trim_arrays_carry_no_top_level_metal(built, tech):
 # Reset switches
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("group, well", [("psum", "sa"), ("pout", "outp")])
-def test_reset_pmos_sits_in_a_well_of_its_own(built, tech, group, well):
-    """The well holds that group's actives alone and keeps NW.b1 from every
-    other well, the inverter's well on vdd among them."""
-    devices = flat(built, tech, "Activ", [f"integrator_{group}"])
-    wells = flat(built, tech, "NWell")
-    own = wells.interacting(devices)
-    assert own.count() == 1 and (devices - own).is_empty()
-    ring = flat(built, tech, "Activ", [f"integrator_{group}", f"integrator_ring_{group}"])
-    assert ((flat(built, tech, "Activ") & own) - ring).is_empty()
-    others = wells - own
-    assert not flat(built, tech, "Activ", ["integrator_pinv"]).interacting(others).is_empty()
-    gap = round(tech.rule("NW_b1") / built.dbu)
-    assert (own.sized(gap - 1) & others).is_empty(), f"the {well} well of {group} is within NW.b1 of another well"
+def test_reset_pmos_wells_sit_on_vdd(tech):
+    """A well on either node of an output switch would clamp the other
+    node one junction drop above it."""
+    layout = db.Layout()
+    layout.dbu = tech.dbu
+    groups = integrator_layout.reset_groups(layout, tech, load_sizes(INTEGRATOR / "sizes.toml"))
+    assert {name: (group.tap, group.net) for name, group in groups.items() if group.tap == "ntap"} == \
+        {"psum": ("ntap", "vdd"), "pout": ("ntap", "vdd"), "pinv": ("ntap", "vdd")}
+    text = render((INTEGRATOR / "integrator.spice").read_text(), load_sizes(INTEGRATOR / "sizes.toml"))
+    bulks = {line.split()[4] for line in text.splitlines() if re.match(r"XM(RO|RS)P", line)}
+    assert bulks == {"vdd"}
 
 
 def number(text):

@@ -127,6 +127,46 @@ def test_one_dummy_is_enough(layout, tech):
 
 
 # -----------------------------------------------------------------------------
+# Dummy gates
+# -----------------------------------------------------------------------------
+
+def gates_of_dummies(primitive, rows=1):
+    """Gate nets of the end dummies of each row, in row order."""
+    lines = [line.split() for line in primitive.devices]
+    length = len(lines) // rows
+    return [lines[start][2] for start in range(0, len(lines), length)] + \
+        [lines[start + length - 1][2] for start in range(0, len(lines), length)]
+
+
+@pytest.mark.parametrize("device, net", [("nmos", "vdd"), ("nmos", "out"), ("pmos", "vss"), ("pmos", "outp")])
+def test_dummy_gate_off_the_rail_refused(layout, tech, device, net):
+    rail = {"nmos": "vss", "pmos": "vdd"}[device]
+    message = rf"off_net = '{net}' would not hold the {device} dummies off; their gates must be on {rail}"
+    with pytest.raises(DesignError, match=f"mos_row: {message}"):
+        row(layout, tech, device=device, off_net=net)
+    spec = stack_row(diffusions=[net, "d", "s", net])
+    with pytest.raises(DesignError, match=f"mos_stack: {message}"):
+        mos_stack(layout, "stack", device, [spec], off_net=net, outer=net, bulk=net, tech=tech)
+    with pytest.raises(DesignError, match=f"current_mirror: {message}"):
+        current_mirror(layout, "m", device, 0.5, 0.2, ratio=(1, 1), fingers_per_unit=2, off_net=net, tech=tech)
+    with pytest.raises(DesignError, match=f"differential_pair: {message}"):
+        differential_pair(layout, "p", device, 0.5, 0.2, 2, off_net=net, tech=tech)
+    assert set(gates_of_dummies(row(layout, tech, device=device, off_net=rail))) == {rail}
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_dummy_beside_a_well_net_takes_the_rail(layout, tech, device):
+    """A row whose outer diffusion is a signal net still gates its dummies
+    from the rail, on a track of their own."""
+    rail = {"nmos": "vss", "pmos": "vdd"}[device]
+    spec = stack_row(diffusions=["well", "d", "s", "well"])
+    primitive = mos_stack(layout, "stack", device, [spec], outer="well", bulk="well", tech=tech)
+    assert set(gates_of_dummies(primitive)) == {rail}
+    assert primitive.pins[rail], f"no {rail} track for the dummy gates"
+    assert [line.split()[1::2][:2] for line in primitive.devices][0] == ["well", "d"]
+
+
+# -----------------------------------------------------------------------------
 # Source and drain on one net
 # -----------------------------------------------------------------------------
 

@@ -24,22 +24,23 @@ def check_common(primitive, tech, case, rows, active):
     parsed = devices(primitive)
     dummies = case.get("dummies", 1)
     bulk = case.get("bulk", SUPPLY[case["device"]])
-    off_net = case.get("off_net", SUPPLY[case["device"]])
+    rail = SUPPLY[case["device"]]
+    outer = case.get("outer", rail)
     assert len(parsed) == active + 2 * dummies * rows
     for drain, gate, source, body, model, w, l in parsed:
         assert (body, model) == (bulk, MODELS[case["device"]])
         assert (w, l) == pytest.approx((case["w"], case["l"]))
 
-    # each end dummy lies between the supply and the row, gated by the supply
+    # each end dummy lies between the outer diffusion and the row, gated by the supply
     length = len(parsed) // rows
     for start in range(0, len(parsed), length):
         row = parsed[start:start + length]
         for drain, gate, source, *_ in row[:dummies]:
-            assert gate == off_net and drain == off_net
+            assert gate == rail and drain == outer
         for drain, gate, source, *_ in row[-dummies:]:
-            assert gate == off_net and source == off_net
+            assert gate == rail and source == outer
     for drain, gate, source, *_ in parsed:
-        assert drain != source or drain in (off_net, bulk), f"{drain} is both source and drain"
+        assert drain != source or drain in (rail, outer, bulk), f"{drain} is both source and drain"
 
     lines = primitive.spice.strip().splitlines()
     assert f".subckt {primitive.cell.name} {' '.join(primitive.ports)}" in lines

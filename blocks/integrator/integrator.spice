@@ -18,33 +18,32 @@ XOTA   sb sa outp outn outp outn vcm ibias vdd vss  ota
 * -----------------------------------------------------------------------------
 * Reset
 * -----------------------------------------------------------------------------
-* Each gate PMOS sits in a well of its own, on one of the two nodes that it
-* joins; the nodes differ by no more than the output swing when it is off.
+* The gate PMOS wells sit on vdd, because the outputs swing apart by more
+* than a junction drop and a well on either node would clamp the other.
 XMIP   rstn   rst    vdd    vdd  sg13_lv_pmos {inverter_p}
 XMIN   rstn   rst    vss    vss  sg13_lv_nmos {inverter_n}
 XMRON  outp   rst    outn   vss  sg13_lv_nmos {reset_n}
-XMROP  outp   rstn   outn   outp sg13_lv_pmos {reset_p}
+XMROP  outp   rstn   outn   vdd  sg13_lv_pmos {reset_p}
 XMRSN  sa     rst    sb     vss  sg13_lv_nmos {reset_n}
-XMRSP  sa     rstn   sb     sa   sg13_lv_pmos {reset_p}
+XMRSP  sa     rstn   sb     vdd  sg13_lv_pmos {reset_p}
 
 * -----------------------------------------------------------------------------
 * Dummies
 * -----------------------------------------------------------------------------
-* One line per dummy finger that the layout draws, with its gate on the row's
-* supply or well. Each gate PMOS row ends on the node opposite its well, so
-* that no dummy has both ends on the well's net.
+* One line per dummy finger that the layout draws, each between the end of
+* its island and the supply, with its gate on that supply.
 
 * summing-node switch, NMOS row ending on sa and PMOS row on sb
 XDSN1  sa     vss    vss    vss  sg13_lv_nmos {reset_n.finger}
 XDSN2  sa     vss    vss    vss  sg13_lv_nmos {reset_n.finger}
-XDSP1  sb     sa     sa     sa   sg13_lv_pmos {reset_p.finger}
-XDSP2  sb     sa     sa     sa   sg13_lv_pmos {reset_p.finger}
+XDSP1  sb     vdd    vdd    vdd  sg13_lv_pmos {reset_p.finger}
+XDSP2  sb     vdd    vdd    vdd  sg13_lv_pmos {reset_p.finger}
 
 * output switch, NMOS row ending on outp and PMOS row on outn
 XDON1  outp   vss    vss    vss  sg13_lv_nmos {reset_n.finger}
 XDON2  outp   vss    vss    vss  sg13_lv_nmos {reset_n.finger}
-XDOP1  outn   outp   outp   outp sg13_lv_pmos {reset_p.finger}
-XDOP2  outn   outp   outp   outp sg13_lv_pmos {reset_p.finger}
+XDOP1  outn   vdd    vdd    vdd  sg13_lv_pmos {reset_p.finger}
+XDOP2  outn   vdd    vdd    vdd  sg13_lv_pmos {reset_p.finger}
 
 * inverter rows
 XDIN1  {inverter_n?rstn:vss}  vss  vss  vss  sg13_lv_nmos {inverter_n.finger}

@@ -58,10 +58,10 @@ def resistor(layout, tech):
 # -----------------------------------------------------------------------------
 # Reset switches
 # -----------------------------------------------------------------------------
-# Each gate PMOS sits in a well of its own, tied to one of the two nodes it
-# joins; its row ends on the other node, so that no dummy has both ends on
-# the well's net. The NMOS rows end on the well's net instead, which gives
-# both nodes of a switch the same count of diffusion columns.
+# The gate PMOS wells sit on vdd, because the outputs swing apart by more
+# than a junction drop. Each PMOS row ends on the node that its NMOS row
+# does not, which gives both nodes of a switch the same count of diffusion
+# columns.
 
 def reset_groups(layout, tech, sizes):
     why = "each switch row ends on the same node at both sides"
@@ -73,9 +73,8 @@ def reset_groups(layout, tech, sizes):
     def nmos(name, *rows):
         return "ptap", "vss", mos_stack(layout, f"integrator_{name}", "nmos", list(rows), tech=tech)
 
-    def pmos(name, well, *rows):
-        return "ntap", well, mos_stack(layout, f"integrator_{name}", "pmos", list(rows), off_net=well,
-                                       bulk=well, tech=tech)
+    def pmos(name, *rows):
+        return "ntap", "vdd", mos_stack(layout, f"integrator_{name}", "pmos", list(rows), tech=tech)
 
     def switch(group, fingers, end, middle, gate, supply):
         return row(tech, sizes, group, islands(supply, alternate(fingers, end, middle, gate)))
@@ -84,19 +83,14 @@ def reset_groups(layout, tech, sizes):
         return row(tech, sizes, group, islands(supply, block("rstn", "rst", fingers, supply, "left")))
 
     primitives = {
-        "psum": pmos("psum", "sa", switch("reset_p", switch_p, "sb", "sa", "rstn", "sa")),
+        "psum": pmos("psum", switch("reset_p", switch_p, "sb", "sa", "rstn", "vdd")),
         "nsum": nmos("nsum", switch("reset_n", switch_n, "sa", "sb", "rst", "vss")),
-        "pout": pmos("pout", "outp", switch("reset_p", switch_p, "outn", "outp", "rstn", "outp")),
+        "pout": pmos("pout", switch("reset_p", switch_p, "outn", "outp", "rstn", "vdd")),
         "nout": nmos("nout", switch("reset_n", switch_n, "outp", "outn", "rst", "vss"),
                      inverter("inverter_n", inverter_n, "vss")),
-        "pinv": pmos("pinv", "vdd", inverter("inverter_p", inverter_p, "vdd")),
+        "pinv": pmos("pinv", inverter("inverter_p", inverter_p, "vdd")),
     }
     return {name: Group(name, tap, net, primitive) for name, (tap, net, primitive) in primitives.items()}
-
-
-def well_gap(tech):
-    """Space between the rings of two wells on different nets, for NW.b1."""
-    return tech.snap(tech.rule("NW_b1") + 2 * tech.rule("NW_e"), up=True)
 
 
 def summing_switch(layout, tech, groups):
@@ -115,8 +109,9 @@ def summing_switch(layout, tech, groups):
         router.route(net, [nearest_pin(g["nsum"], net, 1e3), nearest_pin(g["psum"], net, -1e3)])
     router.route("rst", [nearest_pin(g["nsum"], "rst", 1e3)])
     router.route("rstn", [nearest_pin(g["psum"], "rstn", 1e3)])
+    router.route("vdd", [g["psum"].ring.pins["vdd"]])
     router.route("vss", [g["nsum"].ring.pins["vss"]])
-    return label_ports(cell, tech, router, ["sa", "sb", "rst", "rstn", "vss"])
+    return label_ports(cell, tech, router, ["sa", "sb", "rst", "rstn", "vdd", "vss"])
 
 
 def output_switch(layout, tech, groups):
@@ -125,9 +120,7 @@ def output_switch(layout, tech, groups):
     g = groups
     members = {name: g[name] for name in ("pout", "nout", "pinv")}
     top = 0.0
-    for name, group in members.items():
-        if name == "pinv":
-            top = min(top, g["pout"].ring_box.bottom - well_gap(tech))
+    for group in members.values():
         put(tech, group, -tech.snap(ring_size(tech, group)[0] / 2), top, "integrator")
         top = group.ring_box.bottom - NEAR
     cell = layout.create_cell("integrator_reset_out")
@@ -140,7 +133,7 @@ def output_switch(layout, tech, groups):
     router.route("rstn", [nearest_pin(g["nout"], "rstn", -1e3), nearest_pin(g["pinv"], "rstn", 1e3),
                           nearest_pin(g["pout"], "rstn", -1e3)])
     router.route("rst", [nearest_pin(g["nout"], "rst", -1e3), nearest_pin(g["pinv"], "rst", 1e3)])
-    router.route("vdd", [g["pinv"].ring.pins["vdd"]])
+    router.route("vdd", [g["pinv"].ring.pins["vdd"], g["pout"].ring.pins["vdd"]])
     router.route("vss", [g["nout"].ring.pins["vss"]])
     return label_ports(cell, tech, router, ["outp", "outn", "rst", "rstn", "vdd", "vss"])
 
@@ -706,7 +699,7 @@ def route_all(wiring, instances):
     # supplies, vdd into the OTA from above and vss to the resistors down the
     # axis between them
     ota = extent("ota")
-    terminals = [terminal(name, "vdd") for name in ("reset_out", "trimcap_a", "trimcap_b")]
+    terminals = [terminal(name, "vdd") for name in ("reset_sum", "reset_out", "trimcap_a", "trimcap_b")]
     terminals.append(terminal("ota", "vdd", prefer=(ota.right / 3, ota.top)))
     wiring.route("vdd", terminals, avoid=("sa", "sb"))
     terminals = [terminal(name, "vss") for name in ("reset_sum", "reset_out", "ota", "trimcap_a", "trimcap_b")]

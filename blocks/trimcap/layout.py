@@ -44,7 +44,8 @@ def nmos_bank(layout, tech, sizes):
 
 def pmos_switches(layout, tech, sizes):
     """Gate PMOS of the three switches in the n-well on out. Each switch
-    ends on its plate node, so that no dummy has both ends on out."""
+    ends on its plate node, so that no dummy has both ends on out; the
+    dummy gates take a vdd track."""
     switch = even(sizes, "switch_p", None, "each switch ends on its plate node at both sides")
     gates, diffusions = [None], ["out"]
     for _, inverted, plate in BITS:
@@ -53,7 +54,7 @@ def pmos_switches(layout, tech, sizes):
         diffusions += list(part_diffusions)
     diffusions.append("out")
     spec = row(tech, sizes, "switch_p", (gates, diffusions))
-    return mos_stack(layout, "trimcap_pswitch", "pmos", [spec], off_net="out", bulk="out", tech=tech)
+    return mos_stack(layout, "trimcap_pswitch", "pmos", [spec], outer="out", bulk="out", tech=tech)
 
 
 def pmos_inverters(layout, tech, sizes):
@@ -124,7 +125,7 @@ def route_all(top_cell, tech, groups):
                                 nearest_pin(g["pinv"], inverted, -1e3)])
         router.route(bit, [nearest_pin(g["nmos"], bit, 1e3), nearest_pin(g["pinv"], bit, -1e3)])
     router.route("in", [nearest_pin(g["array"], "in", 0)])
-    router.route("vdd", [g["pinv"].ring.pins["vdd"]])
+    router.route("vdd", [g["pinv"].ring.pins["vdd"], nearest_pin(g["pswitch"], "vdd", 1e3)])
     router.route("vss", [group.ring.pins["vss"] for group in groups.values() if group.tap == "ptap"])
     return router
 

@@ -41,9 +41,9 @@ XMD4   p4     b3n    vss    vss  sg13_lv_nmos {pulldown}
 * -----------------------------------------------------------------------------
 * Dummies
 * -----------------------------------------------------------------------------
-* One line per dummy finger that the layout draws, with its gate on the row's
-* supply. The switch PMOS row keeps a dummy between neighbouring plate nodes,
-* so that no dummy has both ends on out.
+* One line per dummy finger that the layout draws, with its gate on the
+* supply that holds it off. The switch PMOS row keeps a dummy between
+* neighbouring plate nodes, so that no dummy has both ends on out.
 
 * switch NMOS row, ending on out
 XDN1   out    vss    vss    vss  sg13_lv_nmos {switch_n.finger}
@@ -65,11 +65,11 @@ XDI4   vss    vss    vss    vss  sg13_lv_nmos {inverter_n.finger}
 XDI5   {inverter_n?b3n:vss}  vss  vss  vss  sg13_lv_nmos {inverter_n.finger}
 XDI6   vss    vss    vss    vss  sg13_lv_nmos {inverter_n.finger}
 
-* switch PMOS row, in the well on out
-XDS1   p1     out    out    out  sg13_lv_pmos {switch_p.finger}
-XDS2   p1     out    p2     out  sg13_lv_pmos {switch_p.finger}
-XDS3   p2     out    p4     out  sg13_lv_pmos {switch_p.finger}
-XDS4   p4     out    out    out  sg13_lv_pmos {switch_p.finger}
+* switch PMOS row, in the well on out, gates on vdd
+XDS1   p1     vdd    out    out  sg13_lv_pmos {switch_p.finger}
+XDS2   p1     vdd    p2     out  sg13_lv_pmos {switch_p.finger}
+XDS3   p2     vdd    p4     out  sg13_lv_pmos {switch_p.finger}
+XDS4   p4     vdd    out    out  sg13_lv_pmos {switch_p.finger}
 
 * inverter PMOS row
 XDP1   {inverter_p?b1n:vdd}  vdd  vdd  vdd  sg13_lv_pmos {inverter_p.finger}

@@ -44,7 +44,7 @@ w          = 0.50
 l          = 0.35
 gates      = ["a", "b"]
 diffusions = ["x", "y", "z"]
-off_net    = "off"
+outer      = "off"
 bulk       = "well"
 
 [[current_mirror]]

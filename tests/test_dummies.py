@@ -1,0 +1,37 @@
+# -----------------------------------------------------------------------------
+# test_dummies.py      dummy gates of every block on the rail that holds them off
+# -----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from pohl.render import load_sizes, render
+
+ROOT = Path(__file__).resolve().parents[1]
+BLOCKS = sorted(path.parent.name for path in (ROOT / "blocks").glob("*/sizes.toml"))
+RAIL = {"sg13_lv_nmos": "vss", "sg13_lv_pmos": "vdd"}
+
+
+def dummies(block):
+    """(name, drain, gate, source, bulk, model) of each dummy line of a rendered block."""
+    folder = ROOT / "blocks" / block
+    text = render((folder / f"{block}.spice").read_text(), load_sizes(folder / "sizes.toml"))
+    found = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0].upper().startswith("XD") and fields[5] in RAIL:
+            found.append(tuple(fields[:6]))
+    return found
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_every_dummy_gate_is_on_its_rail(block):
+    found = dummies(block)
+    assert found, f"{block} has no dummy lines"
+    wrong = [line for line in found if line[2] != RAIL[line[5]]]
+    assert not wrong, f"dummies of {block} gated off the rail: {wrong}"
+
+
+def test_blocks_are_found():
+    assert {"ota", "trimcap", "integrator"} <= set(BLOCKS)

@@ -73,7 +73,7 @@ The folders are listed below.
 | `blocks/trimcap/` | trim array topology, `sizes.toml` and layout generator |
 | `blocks/integrator/` | integrator topology, `sizes.toml`, layout generator, trim-code table and its generator, RC check |
 | `sizing/` | batch ngspice sizing of the OTA, wiring table, agreement check, report |
-| `benches/` | ngspice benches (`ac`, `slew`, `swing`, `op`, `cmloop`, `switch`, `codecap`, `loopgain`, `trim`, `ladder`), their control scripts and the shared ideal bias |
+| `benches/` | ngspice benches (`ac`, `slew`, `swing`, `op`, `cmloop`, `switch`, `codecap`, `loopgain`, `reset`, `transfer`, `trim`, `ladder`), their control scripts and the shared ideal bias |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `tests/` | pytest tests, own inputs in `cases/`, planted faults in `faults/` |
 | `doc/` | OTA, trim array and integrator datasheets and the design review table |
