@@ -10,7 +10,7 @@ TRIMCAP_VIEWS    := $(BUILD)/netlist/trimcap.spice $(BUILD)/gds/trimcap.gds
 INTEGRATOR_VIEWS := $(BUILD)/netlist/integrator.spice $(BUILD)/gds/integrator.gds
 TRIM_SCRIPT      := $(BUILD)/trim/table.ctl
 
-.PHONY: all gallery ota trimcap integrator trim-script trim-table rc-check test clean missing-guard-ring doc characterise wiring agreement size size-check
+.PHONY: all gallery ota trimcap integrator trim-script trim-table rc-check coefficients phase-study test clean missing-guard-ring doc characterise wiring agreement size size-check
 
 all: gallery ota trimcap integrator trim-script
 
@@ -72,6 +72,7 @@ trim-table: all
 	-signoff sim signoff/integrator.toml ladder --corner typical
 	$(PYTHON) blocks/integrator/trim_table.py table \
 	    $(BUILD)/signoff/integrator.sim.ladder/spec/ladder/typical/run.log blocks/integrator/trim_table.csv
+	$(PYTHON) blocks/integrator/trim_table.py fault blocks/integrator/trim_table.csv tests/faults/wrong_trim_table.patch
 
 # RC at code 3 of the extracted integrator against R times C of its elements
 $(BUILD)/extracted/integrator.spice: $(INTEGRATOR_VIEWS) $(OTA_VIEWS) $(TRIMCAP_VIEWS)
@@ -80,6 +81,19 @@ $(BUILD)/extracted/integrator.spice: $(INTEGRATOR_VIEWS) $(OTA_VIEWS) $(TRIMCAP_
 rc-check: $(BUILD)/extracted/integrator.spice $(TRIM_SCRIPT)
 	signoff sim signoff/integrator.toml trim --corner typical
 	$(PYTHON) blocks/integrator/rc_check.py $< $(BUILD)/signoff/integrator.sim.trim/spec/trim/typical/run.log
+
+# Loop coefficients of the trimmed integrator at every corner, from the last
+# sign-off run, for the behavioural loop
+coefficients:
+	$(PYTHON) blocks/integrator/coefficients.py $(BUILD)/signoff/integrator blocks/integrator/coefficients.csv
+
+# Excess phase of the extracted integrator with its strings, loads and
+# output wiring taken out one at a time
+$(BUILD)/extracted/gallery_resistor_string_input.spice: $(BUILD)/gds/gallery_resistor_string_input.gds
+	signoff extract signoff/integrator.toml gallery_resistor_string_input
+
+phase-study: $(BUILD)/extracted/integrator.spice $(BUILD)/extracted/gallery_resistor_string_input.spice
+	$(PYTHON) doc/phase_study.py
 
 # -----------------------------------------------------------------------------
 # Tests and housekeeping

@@ -1,11 +1,6 @@
-* trim: RC at code 3, the calibrated code, and that code after a 20 K move
+* trim: in-band RC at code 3, the calibrated code, and that code after a 20 K move
 
-.param code = 3
-.include $ROOT/benches/integrator_drive.inc
-
-Vb1    b1     0      {vdd * (code - 2 * floor(code / 2))}
-Vb2    b2     0      {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-Vb3    b3     0      {vdd * floor(code / 4)}
+.include $ROOT/benches/integrator_ac.inc
 
 .control
 * Sourced scripts see the project through this variable alone; setcs keeps
@@ -13,14 +8,14 @@ Vb3    b3     0      {vdd * floor(code / 4)}
 setcs project_root = $ROOT
 source $ROOT/build/trim/table.ctl
 source $ROOT/benches/calibrate.ctl
+source $ROOT/benches/coefficients.ctl
 
 * An option set inside a sourced script does not reach the circuit, so the
 * temperature move is made here.
 echo "moved_temp_c = $moved_temp"
 reset
 option temp = $moved_temp
-tran 0.1n $&tran_stop
-source $ROOT/benches/rc.ctl
+source $ROOT/benches/inband.ctl
 let rc_error_pct = (rc / rc_target - 1) * 100
 echo "rc_error_pct = $&rc_error_pct"
 .endc

@@ -190,19 +190,41 @@ def cell(values, index=0, digits=3):
     return f"{values[index]:.{digits}g}" if len(values) > index else "-"
 
 
+TARGET_NS = 5.0
+
+
+def ends(ladder, target=TARGET_NS, limit=5.0):
+    """How far a part may be spread beyond this ladder before code 0 leaves
+    it above the limit, and before code 7 leaves it below, in %."""
+    return (100 * ((1 + limit / 100) * target / ladder[0] - 1),
+            100 * (1 - (1 - limit / 100) * target / ladder[7]))
+
+
 def integrator_rst(commit, stamp):
-    ladder_rows = []
+    ladder_rows, end_rows = [], []
     for corner in CORNERS:
         rungs = [log_values(f"ladder/{corner}", f"rc{code}_ns") for code in range(8)]
+        steps = "-"
+        if all(rungs):
+            values = [rung[0] for rung in rungs]
+            steps = f"{100 * max(later / earlier - 1 for earlier, later in zip(values, values[1:])):.2f}"
+            low, high = ends(values)
+            end_rows.append([corner, f"{values[0]:.3f}", f"{low:+.1f}", f"{values[7]:.3f}", f"{high:+.1f}"])
         ladder_rows.append([corner] + [cell(rung, digits=4) for rung in rungs]
-                           + [cell(log_values(f"ladder/{corner}", "range_error_pct"))])
-    trim_rows = []
+                           + [steps, cell(log_values(f"ladder/{corner}", "range_error_pct"))])
+    trim_rows, coefficient_rows = [], []
     for corner in CORNERS:
         folder = f"trim/{corner}"
         errors = log_values(folder, "rc_error_pct")
         trim_rows.append([corner, cell(log_values(folder, "rc_code3_ns"), digits=4),
                           cell(log_values(folder, "ratio"), digits=4), cell(log_values(folder, "code")),
                           cell(errors, 0), cell(log_values(folder, "moved_temp_c")), cell(errors, 1)])
+        coefficient_rows.append([corner, cell(log_values(folder, "code")),
+                                 cell(log_values(folder, "rc_trimmed_ns"), digits=4),
+                                 cell(log_values(folder, "dc_gain")), cell(log_values(folder, "phase_lag_10mhz_deg")),
+                                 cell(log_values(folder, "phase_lag_30mhz_deg")),
+                                 cell(log_values(folder, "ota_in_place_ugf_mhz")),
+                                 cell(log_values(folder, "ota_tau_ns"))])
     samples = []
     with open(RUN / "spec" / "values.csv", newline="") as handle:
         for record in csv.DictReader(handle):
@@ -234,10 +256,18 @@ def integrator_rst(commit, stamp):
         "",
         f"Figures of ``signoff run signoff/integrator.toml`` at commit ``{commit}``, {stamp},",
         "on the extracted ``integrator``. The code ladder of the ``ladder`` bench is listed",
-        "below in ns, with the worst error that the committed table leaves over a spread",
-        "of 0.8 to 1.2 (row ``rc_trim_range``, -5 % to +5 %).",
+        "below as the in-band RC in ns, with its largest relative step and the worst error",
+        "that the committed table leaves over a spread of 0.8 to 1.2 (row ``rc_trim_range``,",
+        "-5 % to +5 %).",
         "",
-        rst_table(["Corner"] + [f"RC({code})" for code in range(8)] + ["Range error (%)"], ladder_rows),
+        rst_table(["Corner"] + [f"RC({code})" for code in range(8)] + ["Step (%)", "Range error (%)"],
+                  ladder_rows),
+        "",
+        "The ends of each corner's ladder are listed below against the 5.0 ns target: how",
+        "much further a part may be spread before code 0 leaves it more than 5 % high, and",
+        "before code 7 leaves it more than 5 % low.",
+        "",
+        rst_table(["Corner", "RC(0) (ns)", "Room at code 0 (%)", "RC(7) (ns)", "Room at code 7 (%)"], end_rows),
         "",
         "The ``trim`` bench gives the RC at code 3 (ns), its ratio to the target, the code",
         "that the table gives, the error after trim (row ``rc_trim``), and the error of",
@@ -248,6 +278,15 @@ def integrator_rst(commit, stamp):
         f"Over the {len(codes)} mismatch samples at ``typical`` (row ``rc_trim_mismatch``) the",
         f"error after trim and after the move runs from {spread}, and {held} samples",
         "keep code 3.",
+        "",
+        "After calibration the ``trim`` bench gives the loop coefficients below: the code, the",
+        "in-band RC (ns), the DC gain into the 50 kohm loads, the phase lag (deg) beyond 90 deg",
+        "at 10 MHz and 30 MHz, the OTA's unity gain in place (MHz) and its output time constant",
+        "in place (ns). ``make coefficients`` writes the same figures to",
+        "``blocks/integrator/coefficients.csv`` for the behavioural loop.",
+        "",
+        rst_table(["Corner", "Code", "RC", "DC gain", "Lag 10 MHz", "Lag 30 MHz", "OTA in place",
+                   "OTA tau"], coefficient_rows),
         "",
         "The ``loopgain`` bench gives the unity-gain frequency (MHz) and the phase margin",
         "(deg) of the differential and the common-mode loop (row ``loop_phase_margin``,",

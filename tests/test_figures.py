@@ -71,3 +71,21 @@ def test_wiring_of_a_garbled_capacitor_fails(tmp_path):
     netlist.write_text("Cw0 d1a vdd big\n")
     with pytest.raises(ValueError):
         figures.wiring(netlist, ["d1a"])
+
+
+def test_ends_of_a_ladder_by_hand():
+    # 1.05 * 5 / 4.8 - 1 = 9.375 %; 1 - 0.95 * 5 / 6.0 = 20.83 %
+    low, high = figures.ends([4.8, 5.0, 5.2, 5.4, 5.6, 5.8, 5.9, 6.0])
+    assert low == pytest.approx(9.375) and high == pytest.approx(20.8333, rel=1e-4)
+
+
+@pytest.mark.parametrize("first, inside", [(5.249, True), (5.251, False)])
+def test_ends_just_past_the_code_0_limit(first, inside):
+    low, _ = figures.ends([first, 5.3, 5.4, 5.5, 5.6, 5.7, 5.8, 5.9])
+    assert (low > 0) == inside
+
+
+@pytest.mark.parametrize("last, inside", [(4.751, True), (4.749, False)])
+def test_ends_just_past_the_code_7_limit(last, inside):
+    _, high = figures.ends([4.0, 4.1, 4.2, 4.3, 4.4, 4.5, 4.6, last])
+    assert (high > 0) == inside

@@ -26,14 +26,15 @@ def integrator():
     return render((folder / "integrator.spice").read_text(), load_sizes(folder / "sizes.toml"))
 
 
-def run_deck(folder, text, netlist, corner="typical"):
-    """A deck on the schematic netlists; the run and its figures by name."""
+def run_deck(folder, text, netlist, corner="typical", cells=CELLS):
+    """A deck on the integrator netlist given and the schematic netlists of
+    its cells; the run and its figures by name."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    missing = [cell for cell in CELLS if not (BUILD / f"{cell}.spice").is_file()]
+    missing = [cell for cell in cells if not (BUILD / f"{cell}.spice").is_file()]
     assert not missing, f"build the netlists first (make): {missing}"
     (folder / "integrator.spice").write_text(netlist)
-    includes = "".join(f".include {BUILD / cell}.spice\n" for cell in CELLS) + ".include integrator.spice\n"
+    includes = "".join(f".include {BUILD / cell}.spice\n" for cell in cells) + ".include integrator.spice\n"
     title, body = text.replace("$ROOT", str(ROOT)).split("\n", 1)
     (folder / "run.sp").write_text(f"{title}\n{header(load_corners()[corner])}{includes}{body}")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
@@ -136,3 +137,57 @@ def test_transfer_reach_matches_small_signal_gain(tmp_path):
     assert peak == pytest.approx(bench["peak_gain"][0], rel=0.01)
     assert second["ac_gain_positive"][0] == pytest.approx(peak / 2, rel=0.02)
     assert second["ac_gain_negative"][0] == pytest.approx(peak / 2, rel=0.02)
+
+
+# -----------------------------------------------------------------------------
+# In-band RC against a separate AC run of the extracted integrator
+# -----------------------------------------------------------------------------
+
+EXTRACTED = ROOT / "build" / "extracted"
+SWEEP = """* separate AC run: no servo, two input sources, a sweep read at 10 MHz
+.param vcm_level = 0.6
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 {vcm_level}
+.include $ROOT/benches/ideal_ibias.inc
+Vrst rst 0 0
+Vb1 b1 0 {vdd}
+Vb2 b2 0 {vdd}
+Vb3 b3 0 0
+Vinp inp 0 dc {vcm_level} ac 0.5
+Vinn inn 0 dc {vcm_level} ac 0.5 180
+Xdut inp inn outp outn vcm ibias b1 b2 b3 rst vdd vss integrator
+XLP outp vcm vss gallery_resistor_string_input
+XLN outn vcm vss gallery_resistor_string_input
+.control
+ac dec 200 1meg 100meg
+let gain = mag(v(outp) - v(outn))
+let spread = 1 / (2 * pi * frequency * gain)
+meas ac rc_sweep find spread at=10meg
+let rc_sweep_ns = rc_sweep * 1e9
+echo "rc_sweep_ns = $&rc_sweep_ns"
+.endc
+.end
+"""
+
+
+def extracted():
+    """The extracted integrator and load cell, as sign-off simulates them."""
+    if shutil.which("signoff") is None:
+        pytest.skip("signoff is not on PATH")
+    cells = ["integrator", "gallery_resistor_string_input"]
+    result = subprocess.run(["signoff", "extract", "signoff/integrator.toml", *cells], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return "".join((EXTRACTED / f"{cell}.spice").read_text() for cell in cells)
+
+
+def test_inband_rc_matches_a_separate_ac_sweep(tmp_path):
+    """The trim bench's RC at code 3, from one AC point with the servo,
+    against a sweep of the same extracted integrator with no servo at all,
+    read at 10 MHz; the typical corner has no offset to hold."""
+    netlist = extracted()
+    _, bench = run_deck(tmp_path / "bench", (ROOT / "benches" / "trim.sp").read_text(), netlist, cells=())
+    _, sweep = run_deck(tmp_path / "sweep", SWEEP, netlist, cells=())
+    assert sweep["rc_sweep_ns"][0] == pytest.approx(bench["rc_code3_ns"][0], rel=0.005)
+    assert 4.0 < sweep["rc_sweep_ns"][0] < 6.0

@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import importlib.util
+import math
 from pathlib import Path
 
 import pytest
@@ -21,8 +22,11 @@ def load():
 rc_check = load()
 
 
-def write_log(path, value):
-    path.write_text(f"rc_code3_ns = {value}\nratio = 1\n")
+GAIN, TAU = 20.0, 0.5e-9
+
+
+def write_log(path, value, gain=GAIN, tau=TAU):
+    path.write_text(f"rc_code3_ns = {value}\nota_tau_code3_ns = {tau * 1e9}\ndc_gain = {gain}\nratio = 1\n")
     return path
 
 
@@ -34,22 +38,41 @@ def hand():
     return r, unit
 
 
+def expected(r, c, stray, gain, tau, frequency=10e6):
+    """|vin / vout| / omega of the loop equations, with the OTA in place as
+    1 / T = 1 / A + j omega tau: vin / vout = -j w R C - (1 + j w R (C + Cs)) / T."""
+    jw = 2j * math.pi * frequency
+    ratio = -jw * r * c - (1 + jw * r * (c + stray)) * (1 / gain + jw * tau)
+    return abs(ratio) / abs(jw)
+
+
 def test_code_3_sums_c0_and_two_plates(tmp_path):
     r, unit = hand()
-    got_r, got_c, rc = rc_check.check(NETLIST, write_log(tmp_path / "run.log", 1.0))
-    assert got_r == pytest.approx(r, rel=1e-6)
-    assert got_c * 1e15 == pytest.approx(5 * unit * 1e15 + 0.5, rel=1e-6)
-    assert rc * 1e9 == pytest.approx(1.0, rel=1e-6)
+    values = rc_check.check(NETLIST, write_log(tmp_path / "run.log", 1.0))
+    assert values["r"] == pytest.approx(r, rel=1e-6)
+    assert values["c"] * 1e15 == pytest.approx(5 * unit * 1e15 + 0.5, rel=1e-6)
+    # the open b3 unit, 2 fF to its plate and 1 fF to ground
+    assert values["stray"] * 1e15 == pytest.approx(unit * 1e15 + 3.0, rel=1e-6)
+    assert (values["gain"], values["tau"], values["rc"]) == pytest.approx((GAIN, TAU, 1e-9))
 
 
-@pytest.mark.parametrize("factor, verdict", [(0.99, 1), (1.01, 0), (1.59, 0), (1.61, 1), (0.5, 1), (2.0, 1)])
+@pytest.mark.parametrize("gain, tau", [(20.0, 0.5e-9), (8.0, 1.5e-9), (200.0, 0.1e-9)])
+def test_terms_sum_to_the_loop_equations(gain, tau):
+    r, c, stray = 50e3, 100e-15, 40e-15
+    parts, total = rc_check.terms(r, c, stray, gain, tau)
+    assert total == pytest.approx(expected(r, c, stray, gain, tau), rel=1e-9)
+    assert sum(parts.values()) == pytest.approx(total, rel=1e-9)
+    assert parts["R C"] == pytest.approx(5e-9) and parts["(C + CL) / Gm"] == tau
+    assert parts["R (C + Cs) / A"] == pytest.approx(50e3 * 140e-15 / gain)
+
+
+@pytest.mark.parametrize("factor, verdict", [(0.961, 0), (0.959, 1), (1.019, 0), (1.021, 1), (0.5, 1), (2.0, 1)])
 def test_window_and_a_factor_of_two(tmp_path, factor, verdict):
-    """Just inside and outside each edge, and a product off by 2 either way
-    (here the wiring's 0.5 fF between sa and outp counts, the 2 fF to the
-    plate of an open bit does not)."""
+    """The sum of the terms just inside and outside each edge of the
+    measured RC, and off by 2 either way."""
     r, unit = hand()
-    product = r * (5 * unit + 0.5e-15) * 1e9
-    log = write_log(tmp_path / "run.log", product * factor)
+    total = expected(r, 5 * unit + 0.5e-15, unit + 3e-15, GAIN, TAU)
+    log = write_log(tmp_path / "run.log", total / factor * 1e9)
     assert rc_check.main(["rc_check", str(NETLIST), str(log)]) == verdict
 
 
@@ -71,10 +94,16 @@ def test_garbled_netlist_fails(tmp_path, edit, message):
         rc_check.check(path, write_log(tmp_path / "run.log", 1.0))
 
 
+GOOD_LOG = "ota_tau_code3_ns = 0.5\ndc_gain = 20\n"
+
+
 @pytest.mark.parametrize("text, message", [
-    ("ratio = 1\n", "0 values"),
-    ("rc_code3_ns = 5\nrc_code3_ns = 5\n", "2 values"),
-    ("rc_code3_ns = five\n", "not a number"),
+    (GOOD_LOG, "0 values of rc_code3_ns"),
+    (GOOD_LOG + "rc_code3_ns = 5\nrc_code3_ns = 5\n", "2 values"),
+    (GOOD_LOG + "rc_code3_ns = five\n", "not a number"),
+    ("rc_code3_ns = 5\nota_tau_code3_ns = 0.5\n", "0 values of dc_gain"),
+    ("rc_code3_ns = 5\ndc_gain = 20\n", "0 values of ota_tau_code3_ns"),
+    ("rc_code3_ns = 5\nota_tau_code3_ns = 0.5\ndc_gain = -3\n", "not above zero"),
 ])
 def test_garbled_log_fails(tmp_path, text, message):
     path = tmp_path / "run.log"

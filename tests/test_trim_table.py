@@ -234,6 +234,13 @@ def test_wrong_trim_table_patch_swaps_codes_3_and_4(tmp_path):
     assert sorted(changed) == [(3, 4), (4, 3)]
 
 
+def test_committed_fault_patch_is_the_generators():
+    """make trim-table writes the patch with the table, so neither goes stale."""
+    patch = ROOT / "tests" / "faults" / "wrong_trim_table.patch"
+    assert patch.read_text() == trim.swap_patch(ROOT / "blocks" / "integrator" / "trim_table.csv")
+    assert patch.read_text().startswith("This is a deliberate test bug.")
+
+
 @needs_ngspice
 def test_scripts_found_under_a_path_with_capitals(tmp_path):
     """A clone may sit in a folder whose name holds capitals."""

@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -17,11 +18,15 @@ DEVICE = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(?:(\S+)\s+)?(rppd|cap_cmim)\s+(.*
 SIZE = re.compile(r"\b([wl])\s*=\s*([\d.eE+-]+)(u?)", re.I)
 WIRING = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([\d.eE+-]+)\s*$", re.I)
 
-# The OTA's finite gain into the next integrator's load, the summing-node
-# strays over that gain and the decay of the ramp lengthen the measured RC
-# by a third over R times C at typical, so the window is asymmetric. It
-# still fails a factor of 2 either way.
-LOWEST, HIGHEST = 1.0, 1.6
+# The in-band RC at 10 MHz is R C with three more terms: the summing node,
+# feedback capacitor and strays over the OTA's loaded gain, the OTA's output
+# time constant in place, (C + CL) / Gm, and the leak of the finite gain in
+# quadrature. The sum leaves out the devices' own capacitance on the
+# summing node (the OTA gates and the switch junctions), which the
+# extraction does not list, so it may fall short by a little more than it
+# may run over.
+LOWEST, HIGHEST = 0.96, 1.02
+FREQUENCY = 10e6
 
 # plate nets of side A's array, by trim bit
 PLATES = {1: "xca_p1", 2: "xca_p2", 4: "xca_p4"}
@@ -112,7 +117,22 @@ def capacitance(found, top, bottoms, area, perimeter):
     return total
 
 
-def measured(path, name="rc_code3_ns"):
+def strays(found, netlist, top, bottoms, area, perimeter):
+    """Farads on top that do not reach the bottom nets: open units and wiring."""
+    units = sum(area * w * l + perimeter * 2 * (w + l) for model, first, second, w, l in found
+                if model == "cap_cmim" and top in (first, second) and not {first, second} & set(bottoms))
+    wires = 0.0
+    for line in Path(netlist).read_text().splitlines():
+        match = WIRING.match(line.strip())
+        if match:
+            nets = {match.group(1).lower(), match.group(2).lower()}
+            if top in nets and not nets & set(bottoms) and len(nets) == 2:
+                wires += float(match.group(3))
+    return units + wires
+
+
+def figure(path, name):
+    """The one value of a figure that a bench log prints."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"bench log {path} is missing")
@@ -120,9 +140,26 @@ def measured(path, name="rc_code3_ns"):
     if len(values) != 1:
         raise CheckError(f"{path}: {len(values)} values of {name}, not one")
     try:
-        return float(values[0]) * 1e-9
+        value = float(values[0])
     except ValueError:
         raise CheckError(f"{path}: {name} = {values[0]!r} is not a number") from None
+    if not value > 0:
+        raise CheckError(f"{path}: {name} = {value} is not above zero")
+    return value
+
+
+def terms(r, c, stray, gain, tau):
+    """Each term of the in-band RC in seconds, and their sum."""
+    omega = 2 * math.pi * FREQUENCY
+    found = {
+        "R C": r * c,
+        "R (C + Cs) / A": r * (c + stray) / gain,
+        "(C + CL) / Gm": tau,
+    }
+    along = sum(found.values())
+    across = (1 / gain - omega ** 2 * r * (c + stray) * tau) / omega
+    found["leak, in quadrature"] = math.hypot(along, across) - along
+    return found, math.hypot(along, across)
 
 
 # -----------------------------------------------------------------------------
@@ -130,31 +167,42 @@ def measured(path, name="rc_code3_ns"):
 # -----------------------------------------------------------------------------
 
 def check(netlist, log, code=3):
+    """R, C, the strays on sa, the loaded gain, the OTA's time constant and
+    the measured RC at code, all in ohms, farads and seconds."""
     tech = default_tech()
     found = devices(netlist)
     area, perimeter = kit_capacitance()
     bottoms = {"outp"} | {net for bit, net in PLATES.items() if code & bit}
     r = resistance(found, "inp", "sa", tech)
     c = capacitance(found, "sa", bottoms, area, perimeter) + wiring(netlist, "sa", bottoms)
-    rc = measured(log)
-    return r, c, rc
+    stray = strays(found, netlist, "sa", bottoms, area, perimeter)
+    gain = figure(log, "dc_gain")
+    tau = figure(log, f"ota_tau_code{code}_ns") * 1e-9
+    rc = figure(log, f"rc_code{code}_ns") * 1e-9
+    return dict(r=r, c=c, stray=stray, gain=gain, tau=tau, rc=rc)
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="measured RC at code 3 against R times C")
+    parser = argparse.ArgumentParser(description="measured in-band RC at code 3 against its terms")
     parser.add_argument("netlist", help="extracted integrator netlist")
-    parser.add_argument("log", help="trim bench log at typical, with rc_code3_ns")
+    parser.add_argument("log", help="trim bench log at typical")
     arguments = parser.parse_args(argv[1:])
     try:
-        r, c, rc = check(arguments.netlist, arguments.log)
+        values = check(arguments.netlist, arguments.log)
     except CheckError as error:
         print(f"rc_check: {error}", file=sys.stderr)
         return 1
-    ratio = rc / (r * c)
-    print(f"rc_check: R = {r / 1e3:.2f} kohm, C = {c * 1e15:.2f} fF, R C = {r * c * 1e9:.3f} ns, "
-          f"measured {rc * 1e9:.3f} ns, ratio {ratio:.3f}")
+    parts, total = terms(values["r"], values["c"], values["stray"], values["gain"], values["tau"])
+    rc = values["rc"]
+    print(f"rc_check: R = {values['r'] / 1e3:.2f} kohm, C = {values['c'] * 1e15:.2f} fF, "
+          f"strays on sa = {values['stray'] * 1e15:.2f} fF, A = {values['gain']:.2f}")
+    for name, value in parts.items():
+        print(f"rc_check:   {name:<22} {value * 1e9:7.3f} ns  {value / rc:6.1%}")
+    print(f"rc_check:   {'sum':<22} {total * 1e9:7.3f} ns  {total / rc:6.1%}")
+    print(f"rc_check: measured {rc * 1e9:.3f} ns, {rc / (values['r'] * values['c']):.3f} times R C")
+    ratio = total / rc
     if not LOWEST <= ratio <= HIGHEST:
-        print(f"rc_check: the measured RC is {ratio:.3f} times R C, outside {LOWEST:g} to {HIGHEST:g}",
+        print(f"rc_check: the terms sum to {ratio:.3f} of the measured RC, outside {LOWEST:g} to {HIGHEST:g}",
               file=sys.stderr)
         return 1
     return 0

@@ -28,8 +28,9 @@ Two commands do all of the set-up on a fresh machine, from the project's root:
 `make` needs a Python 3.11 or newer with `klayout`, `numpy` and `scipy`, given
 as `PYTHON=...` or through `$PYTHON_EXE`. `make test` also needs `pytest`, and
 runs a short sizing run at one corner, the agreement of the OTA schematic
-with its extraction, and `make rc-check`, which compares the integrator's
-measured RC with R times C of its extracted elements, after the unit tests. `pip install -e '.[test]'` installs
+with its extraction, and `make rc-check`, which sums the terms of the
+integrator's in-band RC from its extracted elements and checks the sum
+against the measured RC, after the unit tests. `pip install -e '.[test]'` installs
 the packages.
 
 ## 2 Tools
@@ -53,7 +54,11 @@ prints the time of each stage. After a sign-off run, `make doc` writes the
 tables and the layout pictures of the OTA, trim array and integrator
 datasheets in `doc/`. After a change to the integrator, `make trim-table`
 writes a new trim-code table from the ladder of the extracted integrator at
-the typical corner; the table is committed.
+the typical corner, and the `wrong_trim_table` fault patch with it; both are
+committed. `python -m sizing.ladder LOG` proposes C0 and the unit of the
+trim arrays from that ladder. `make coefficients` writes the integrator's
+loop coefficients at every corner from the last sign-off run, and
+`make phase-study` measures where its excess phase comes from.
 
 The OTA is sized by `make size`, a differential evolution over batch ngspice
 runs of the project's benches at the six corners, on the schematic with the
@@ -71,9 +76,9 @@ The folders are listed below.
 | `pohl/` | the library: kit rules, primitives, routing helpers, gallery, renderer |
 | `blocks/ota/` | OTA topology (SPICE), `sizes.toml`, wiring table and layout generator |
 | `blocks/trimcap/` | trim array topology, `sizes.toml` and layout generator |
-| `blocks/integrator/` | integrator topology, `sizes.toml`, layout generator, trim-code table and its generator, RC check |
-| `sizing/` | batch ngspice sizing of the OTA, wiring table, agreement check, report |
-| `benches/` | ngspice benches (`ac`, `slew`, `swing`, `op`, `cmloop`, `switch`, `codecap`, `loopgain`, `reset`, `transfer`, `trim`, `ladder`), their control scripts and the shared ideal bias |
+| `blocks/integrator/` | integrator topology, `sizes.toml`, layout generator, trim-code table and its generator, RC check, loop coefficient table and its generator |
+| `sizing/` | batch ngspice sizing of the OTA, wiring table, agreement check, report; C0 and unit of the trim arrays from the code ladder |
+| `benches/` | ngspice benches (`ac`, `slew`, `swing`, `op`, `cmloop`, `switch`, `codecap`, `loopgain`, `reset`, `transfer`, `trim`, `ladder`), their control scripts, the AC set-up of the RC benches and the shared ideal bias |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `tests/` | pytest tests, own inputs in `cases/`, planted faults in `faults/` |
 | `doc/` | OTA, trim array and integrator datasheets and the design review table |
