@@ -318,9 +318,13 @@ the release, the ladder spanned only 1.43 at ``hot`` against 1.51 at
 then, with the table of a wider ladder, +5.68 %. C0 is now ten units, and
 the window runs from 2 ns to 10 ns after the release, where the step response
 of the loop is settled to better than 0.5 %; the worst range error is then
-4.42 % at ``heavy``. The step of ``b1`` reads about 8 % above a unit of ``b2``
-or ``b3`` in the ladder though not in the array's capacitance, which sets
-the 3.7 % at ``typical``.
+4.42 % at ``heavy``. In the ladder of the sign-off run at commit
+``f09ca20`` the step of ``b1`` at ``typical`` was 2.1 % above a unit of
+``b2`` and 1.6 % above one of ``b3``, and the 3.72 % range error there came
+from the 7.7 % relative step between codes 0 and 1, half of which the bins
+leave on either side. The RC rows later moved to the in-band
+figure, on which C0 became twelve units of 1.75 um (integrator datasheet,
+section 2).
 
 Two traps of ngspice's control language were found. An ``option temp`` set
 inside a sourced script does not reach the circuit, so the trim bench makes
@@ -360,8 +364,12 @@ section 4.
      - The rows judge the in-band RC at 10 MHz, taken by an AC analysis
        inside the bench; the calibration measures it and the table comes
        from its ladder.
-     - Later step (the in-band RC of the ``trim`` and ``ladder`` benches);
-       pending row ``pohl:miss:inband_rc``.
+     - ``rc_trim``, ``rc_trim_mismatch`` and ``rc_trim_range`` on the
+       in-band figure of ``benches/inband.ctl`` at every corner and in the
+       40 samples. Test ``test_inband_rc_matches_a_separate_ac_sweep``: the
+       bench's RC at ``typical`` against an AC sweep of the same extracted
+       integrator without the servo, within 0.5 %. ``make rc-check`` sums
+       the terms of the in-band RC.
    * - 24
      - Two dummies of the output reset, with gate, source and body on
        ``outp`` and drain on ``outn``, form a diode across the outputs and
@@ -382,8 +390,10 @@ section 4.
      - The rule is dropped; the ladder is centred on the in-band target at
        ``typical`` with its largest step at about 7.5 % or less, and the
        datasheet gives how far each extreme corner lies inside its ends.
-     - Later step (the in-band RC issue); pending row
-       ``pohl:miss:inband_rc``.
+     - ``rc_trim_range`` at every corner on the ladder of C0 and unit
+       chosen by ``sizing.ladder``, whose largest step is reported for each
+       corner with the room left at each end, in the integrator datasheet,
+       section 4.
    * - 26
      - No offered stand-in for the in-band figure is both accurate and
        immune to offset: an extrapolated slope reads 0.8 % to 1.9 % short,
@@ -391,8 +401,9 @@ section 4.
      - serious
      - AC only, with a DC servo in the bench that holds the differential
        output at zero, its unity gain at or below 1 kHz.
-     - Later step (the 20 mV offset test and the comparison with a
-       separate AC run); pending row ``pohl:miss:inband_rc``.
+     - Test ``test_offset_at_one_input_leaves_rc``: 20 mV at one OTA input
+       moves ``rc_error_pct`` by less than 0.5 %, with the servo in place.
+       Test ``test_inband_rc_matches_a_separate_ac_sweep``.
    * - 27
      - The loop's margin ignores the integrators' measured phase, 15 deg
        to 21 deg beyond 90 deg at 30 MHz.
@@ -401,4 +412,15 @@ section 4.
        comparator's half-period delay, compensates the excess delay and is
        simulated for stability at every corner.
      - Later step (the behavioural loop); pending row
-       ``pohl:stretch:sqnr``.
+       ``pohl:stretch:sqnr``. The ``trim`` bench prints each corner's
+       phase lag at 10 MHz and 30 MHz and the OTA's unity gain in place,
+       and ``make coefficients`` commits them for the loop.
+
+One case of finding 27 did not hold when it was run. The finding put the
+input strings' share of the lag at 0.1 deg and the rest in the OTA's
+bandwidth in place. ``make phase-study`` (integrator datasheet, section
+4.1) drops the strings' extracted wiring alone, which moves the lag at
+30 MHz by 1.2 deg to 1.4 deg, and then replaces each string by one ideal
+resistor, which moves it by 9.7 deg to 12.6 deg at the six corners. The
+``rppd`` model's own capacitance along the strings is therefore the largest
+single source, and the behavioural loop must carry it with the OTA's.
