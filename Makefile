@@ -8,11 +8,12 @@ BUILD  := build
 OTA_VIEWS        := $(BUILD)/netlist/ota.spice $(BUILD)/gds/ota.gds
 TRIMCAP_VIEWS    := $(BUILD)/netlist/trimcap.spice $(BUILD)/gds/trimcap.gds
 INTEGRATOR_VIEWS := $(BUILD)/netlist/integrator.spice $(BUILD)/gds/integrator.gds
+BIAS_VIEWS       := $(BUILD)/netlist/bias.spice $(BUILD)/gds/bias.gds
 TRIM_SCRIPT      := $(BUILD)/trim/table.ctl
 
-.PHONY: all gallery ota trimcap integrator trim-script trim-table rc-check coefficients phase-study test clean missing-guard-ring doc characterise wiring agreement size size-check
+.PHONY: all gallery ota trimcap integrator bias startup trim-script trim-table rc-check coefficients phase-study test clean missing-guard-ring doc characterise wiring agreement size size-check
 
-all: gallery ota trimcap integrator trim-script
+all: gallery ota trimcap integrator bias trim-script
 
 # -----------------------------------------------------------------------------
 # Primitive gallery
@@ -54,6 +55,24 @@ $(BUILD)/gds/integrator.gds: blocks/integrator/layout.py blocks/integrator/sizes
 		blocks/ota/layout.py blocks/ota/sizes.toml blocks/trimcap/layout.py blocks/trimcap/sizes.toml \
 		$(wildcard pohl/*.py)
 	$(PYTHON) blocks/integrator/layout.py blocks/integrator/sizes.toml $@
+
+# -----------------------------------------------------------------------------
+# Bias reference
+# -----------------------------------------------------------------------------
+bias: $(BIAS_VIEWS)
+
+$(BUILD)/netlist/bias.spice: blocks/bias/bias.spice blocks/bias/sizes.toml pohl/render.py
+	$(PYTHON) -m pohl.render blocks/bias/bias.spice blocks/bias/sizes.toml $@
+
+$(BUILD)/gds/bias.gds: blocks/bias/layout.py blocks/bias/sizes.toml $(wildcard pohl/*.py)
+	$(PYTHON) blocks/bias/layout.py blocks/bias/sizes.toml $@
+
+# Start-up waveform of the extracted block at cold, for its datasheet
+$(BUILD)/extracted/bias.spice: $(BIAS_VIEWS)
+	signoff extract signoff/integrator.toml bias
+
+startup: $(BUILD)/extracted/bias.spice
+	$(PYTHON) doc/startup.py
 
 # -----------------------------------------------------------------------------
 # Trim-code table

@@ -9,7 +9,7 @@ Vdd    vdd    0      {vdd}
 Vss    vss    0      0
 Vcm    vcm    0      {vcm_level}
 
-.include $ROOT/benches/ideal_ibias.inc
+.include $ROOT/benches/bias.inc
 
 * -----------------------------------------------------------------------------
 * OTA with the common-mode loop broken at the sense ports, cload per output

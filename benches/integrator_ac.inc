@@ -15,7 +15,7 @@ Vdd    vdd    0      {vdd}
 Vss    vss    0      0
 Vcm    vcm    0      {vcm_level}
 
-.include $ROOT/benches/ideal_ibias.inc
+.include $ROOT/benches/bias.inc
 
 Vrst   rst    0      0
 Vb1    b1     0      {vdd * (code - 2 * floor(code / 2))}

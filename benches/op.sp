@@ -8,7 +8,11 @@ Vdd    vdd    0      {vdd}
 Vss    vss    0      0
 Vcm    vcm    0      {vcm_level}
 
-.include $ROOT/benches/ideal_ibias.inc
+.include $ROOT/benches/bias.inc
+
+* An rppd of the bias resistor's width, for its drift over temperature
+Iref   0      rref   10u
+XRref  rref   0      vss    rppd w=2u l=20u
 
 * -----------------------------------------------------------------------------
 * OTA at its balance point, inputs at vcm

@@ -15,9 +15,9 @@ Vcm    vcm    0      {vcm_level}
 Eswing vdds   0      vdd    0      {1 - loop_on}
 Eloop  vddl   0      vdd    0      {loop_on}
 
-.include $ROOT/benches/ideal_ibias.inc
-Bbias2 vbs    ibias2 I = 2u * ((temper + 273.15) / 300.15) * r_typical * 10u / max(v(rref), 1m)
-.nodeset v(ibias2)=0.3
+* The swing copy takes the bias block's second output.
+.include $ROOT/benches/bias.inc
+.param bias_second_load = 0
 .nodeset v(inp)=0.6 v(inn)=0.6 v(outp)=0.6 v(outn)=0.6
 
 * -----------------------------------------------------------------------------
@@ -26,7 +26,7 @@ Bbias2 vbs    ibias2 I = 2u * ((temper + 273.15) / 300.15) * r_typical * 10u / m
 Vid    vid    0      0
 Einp   sinp   vcm    vid    0    0.5
 Einn   sinn   vcm    vid    0    -0.5
-Xswing sinp sinn soutp soutn soutp soutn vcm ibias2 vdds vss ota
+Xswing sinp sinn soutp soutn soutp soutn vcm ibias_2 vdds vss ota
 Csp    soutp  0      100f
 Csn    soutn  0      100f
 

@@ -8,7 +8,7 @@ Vdd    vdd    0      {vdd}
 Vss    vss    0      0
 Vcm    vcm    0      {vcm_level}
 
-.include $ROOT/benches/ideal_ibias.inc
+.include $ROOT/benches/bias.inc
 
 Vb1    b1     0      {vdd}
 Vb2    b2     0      {vdd}

@@ -102,6 +102,17 @@ def islands(supply, *parts):
     return gates, diffusions
 
 
+def apart(outer, *parts):
+    """A row of parts with one dummy between neighbours, for parts that end
+    on nets they cannot share, and a dummy on outer at each end."""
+    gates, diffusions = [None], [outer]
+    for part_gates, part_diffusions in parts:
+        gates += list(part_gates) + [None]
+        diffusions += list(part_diffusions)
+    diffusions.append(outer)
+    return gates, diffusions
+
+
 def row(tech, sizes, group, fingers, **options):
     """A row dict centred on x = 0."""
     values = group_entry(sizes, group)

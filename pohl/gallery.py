@@ -26,6 +26,7 @@ STUB = 0.7          # um of Metal2 beyond the primitive, to reach the ring strap
 TAP = {"nmos": ("ptap", "vss"), "pmos": ("ntap", "vdd")}
 
 TRIMCAP = ROOT / "blocks" / "trimcap"
+BIAS = ROOT / "blocks" / "bias"
 TRIM_PLATES = {"fixed": "out", "b1": "p1", "b2": "p2", "b3": "p4"}
 
 # 50 kohm input resistor of one side, typical corner with end resistance
@@ -44,6 +45,14 @@ OTA_CELLS = {
     "gallery_mos_stack_cmfb_load": "pcmfb",
     "gallery_mos_stack_pbias": "pbias",
     "gallery_mos_stack_nbias": "nbias",
+}
+
+# bias reference groups, by the bias block's own builders
+BIAS_CELLS = {
+    "gallery_mos_stack_bias_pair": "pair",
+    "gallery_mos_stack_bias_mirror": "mirror",
+    "gallery_mos_stack_bias_out": "out",
+    "gallery_mos_stack_bias_control": "control",
 }
 
 
@@ -84,6 +93,15 @@ def resistor_string_min(layout, name, tech):
 
 def resistor_string_input(layout, name, tech):
     return resistor_string(layout, name, INPUT_W, INPUT_SEGMENT_L, INPUT_SEGMENTS, tech=tech)
+
+
+def resistor_string_bias(layout, name, tech, sizes=None):
+    """The reference's resistor, sized in the bias block's sizes.toml or in
+    the sizes given."""
+    entry = (load_sizes(BIAS / "sizes.toml") if sizes is None else sizes).get("resistor")
+    if entry is None or not {"w", "l", "segments"} <= set(entry):
+        raise DesignError("sizes group [resistor] needs w, l and segments")
+    return resistor_string(layout, name, entry["w"], entry["l"], entry["segments"], tech=tech)
 
 
 def ota_cell(module, sizes, tech, group):
@@ -129,11 +147,16 @@ def cells(tech, sizes_path=OTA / "sizes.toml"):
     # rppd sits on the substrate, so its strings get a ptap ring on vss
     table["gallery_resistor_string_min"] = ("nmos", lambda layout, name: resistor_string_min(layout, name, tech))
     table["gallery_resistor_string_input"] = ("nmos", lambda layout, name: resistor_string_input(layout, name, tech))
+    table["gallery_resistor_string_bias"] = ("nmos", lambda layout, name: resistor_string_bias(layout, name, tech))
+    module, sizes = block_layout("bias"), load_sizes(BIAS / "sizes.toml")
+    for name, group in BIAS_CELLS.items():
+        table[name] = ota_cell(module, sizes, tech, group)
     return table
 
 
-def build_cell(name, tech=None, entry=None):
-    """Layout and netlist text of one gallery cell, or of entry (device, builder)."""
+def draw_cell(name, tech=None, entry=None):
+    """Layout, netlist text, primitive and ring of one gallery cell, or of
+    entry (device, builder); the primitive sits at the cell's origin."""
     tech = tech or default_tech()
     kind, builder, *margin = entry or cells(tech)[name]
     margin = margin[0] if margin else MARGIN
@@ -165,7 +188,13 @@ def build_cell(name, tech=None, entry=None):
     for port in primitive.ports:
         point = strap.center() if port == net else primitive.pins[port][0].center()
         label(top, tech, "Metal2", port, point)
-    return layout, subckt(name, primitive.ports, primitive.devices, origin="pohl.gallery")
+    return layout, subckt(name, primitive.ports, primitive.devices, origin="pohl.gallery"), primitive, ring
+
+
+def build_cell(name, tech=None, entry=None):
+    """Layout and netlist text of one gallery cell, or of entry (device, builder)."""
+    layout, spice, _, _ = draw_cell(name, tech, entry)
+    return layout, spice
 
 
 def build(root=".", names=None, tech=None):

@@ -10,7 +10,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from pohl.render import render
+from pohl.render import load_sizes, render
+from sizing.bias import SIZES as BIAS_SIZES, netlists
 from sizing.corners import ROOT, header, spiceinit
 from sizing.errors import SizingError
 from sizing.wiring import annotate
@@ -133,10 +134,19 @@ def evaluate(sizes, corners, folder, wiring=None, runs=RUNS, topology=TOPOLOGY):
     return measure_cells(cells, corners, folder, runs)
 
 
+def with_bias(cells, folder):
+    """The OTA netlist and the bias block's schematic in one file, since the
+    benches take ibias from the bias block."""
+    combined = Path(folder) / "cells.spice"
+    combined.write_text(Path(cells).read_text() + "\n" + netlists(load_sizes(BIAS_SIZES)))
+    return combined
+
+
 def measure_cells(cells, corners, folder, runs=RUNS):
     """The same runs on a netlist file that holds the ota subcircuit."""
     if not Path(cells).is_file():
         raise SizingError(f"netlist {cells} is missing")
+    cells = with_bias(cells, folder)
     table = benches()
     results = {}
     for corner in corners:

@@ -24,25 +24,15 @@ from sizing.corners import ROOT, load_corners
 from sizing.errors import SizingError
 from sizing.evaluate import evaluate
 from sizing.wiring import read_table
+from sizing.workers import start as start_worker, state as _worker
 
 SIZES  = ROOT / "blocks" / "ota" / "sizes.toml"
 WIRING = ROOT / "blocks" / "ota" / "wiring.csv"
 OUTPUT = ROOT / "build" / "sizing"
 
-# Set in each worker process by start_worker
-_worker = {}
-
-
 # -----------------------------------------------------------------------------
 # One evaluation
 # -----------------------------------------------------------------------------
-
-def start_worker(slots, settings):
-    _worker.update(settings)
-    _worker["folder"] = Path(settings["output"]) / f"worker{slots.get()}"
-    _worker["folder"].mkdir(parents=True, exist_ok=True)
-    _worker["count"] = 0
-
 
 def measure(vector, base, corners, folder, wiring):
     """Cost, penalty report and figures of one vector; a failed run costs FAILED."""

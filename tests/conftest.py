@@ -6,6 +6,7 @@ import json
 import re
 import shutil
 import tomllib
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -16,6 +17,7 @@ from sizing.space import dump
 
 CASES = Path(__file__).parent / "cases"
 DEVICE = re.compile(r"^XM(\d+) (\S+) (\S+) (\S+) (\S+) (\S+) w=([\d.]+)u l=([\d.]+)u ng=1$")
+LENGTH = re.compile(r"^([\d.]+)u$")
 
 
 @pytest.fixture
@@ -80,7 +82,49 @@ def region(cell, tech, name):
     return db.Region(cell.begin_shapes_rec(cell.layout().layer(tech.layer(name))))
 
 
+def port_labels(cell, tech, metals):
+    """Metal of each label in the cell itself, each checked to lie on its metal."""
+    layout = cell.layout()
+    labels = {}
+    for metal in metals:
+        shapes = db.Region(cell.shapes(layout.layer(tech.layer(metal))))
+        for shape in cell.shapes(layout.layer(tech.label_layer(metal))).each():
+            spot = db.Box(shape.text_pos.x - 1, shape.text_pos.y - 1, shape.text_pos.x + 1, shape.text_pos.y + 1)
+            assert not (shapes & db.Region(spot)).is_empty(), f"label {shape.text_string} is not on {metal}"
+            labels[shape.text_string] = metal
+    return labels
+
+
 def covered(cell, tech, name, box):
     """Whether a DBox lies wholly on the named layer of the cell, subcells included."""
     shape = db.Region(box.to_itype(cell.layout().dbu))
     return (shape - region(cell, tech, name)).is_empty()
+
+
+# -----------------------------------------------------------------------------
+# Finger counts
+# -----------------------------------------------------------------------------
+
+def length(text):
+    match = LENGTH.match(text.split("=")[1])
+    assert match, f"size not understood: {text}"
+    return round(float(match.group(1)), 4)
+
+
+def finger_counts(lines):
+    """MOS fingers per (drain and source, gate, bulk, w, l) of netlist lines,
+    each line one finger; other lines are passed over."""
+    fingers = Counter()
+    for line in lines:
+        fields = line.split()
+        if len(fields) < 9 or not fields[5].startswith("sg13_lv_"):
+            continue
+        _, drain, gate, source, bulk, _, w, l, ng, *_ = fields
+        assert ng == "ng=1", f"a line holds several fingers: {line}"
+        fingers[(tuple(sorted((drain, source))), gate, bulk, length(w), length(l))] += 1
+    return fingers
+
+
+def drawn_fingers(groups):
+    """finger_counts of the device lines of every group's primitive."""
+    return finger_counts(line for group in groups.values() for line in group.primitive.devices)

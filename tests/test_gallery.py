@@ -27,13 +27,15 @@ def test_gallery_names():
         "gallery_mos_stack_steer", "gallery_mos_stack_bias", "gallery_mos_row_cmfb_pair",
         "gallery_mos_stack_cmfb_load", "gallery_mos_stack_pbias", "gallery_mos_stack_nbias",
         "gallery_capacitor_array_min", "gallery_capacitor_array_trim",
-        "gallery_resistor_string_min", "gallery_resistor_string_input",
+        "gallery_resistor_string_min", "gallery_resistor_string_input", "gallery_resistor_string_bias",
+        "gallery_mos_stack_bias_pair", "gallery_mos_stack_bias_mirror", "gallery_mos_stack_bias_out",
+        "gallery_mos_stack_bias_control",
     ]
 
 
 def test_library_lists_every_gallery_cell():
     config = tomllib.loads((ROOT / "signoff" / "integrator.toml").read_text())
-    assert config["library"]["cells"] == ["ota", "trimcap", "integrator"] + NAMES
+    assert config["library"]["cells"] == ["ota", "trimcap", "integrator", "bias"] + NAMES
 
 
 @pytest.mark.parametrize("name", NAMES)

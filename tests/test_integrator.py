@@ -16,7 +16,7 @@ from sizing.corners import header, load_corners, spiceinit
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "netlist"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
-CELLS = ["ota", "trimcap", "gallery_resistor_string_input"]
+CELLS = ["ota", "trimcap", "gallery_resistor_string_input", "bias", "gallery_resistor_string_bias"]
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
@@ -86,7 +86,7 @@ BIAS = """* operating point of the output reset
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm_level}
-.include $ROOT/benches/ideal_ibias.inc
+.include $ROOT/benches/bias.inc
 Vb1 b1 0 {vdd}
 Vb2 b2 0 {vdd}
 Vb3 b3 0 {vdd}
@@ -149,7 +149,7 @@ SWEEP = """* separate AC run: no servo, two input sources, a sweep read at 10 MH
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm_level}
-.include $ROOT/benches/ideal_ibias.inc
+.include $ROOT/benches/bias.inc
 Vrst rst 0 0
 Vb1 b1 0 {vdd}
 Vb2 b2 0 {vdd}
@@ -187,7 +187,8 @@ def test_inband_rc_matches_a_separate_ac_sweep(tmp_path):
     against a sweep of the same extracted integrator with no servo at all,
     read at 10 MHz; the typical corner has no offset to hold."""
     netlist = extracted()
-    _, bench = run_deck(tmp_path / "bench", (ROOT / "benches" / "trim.sp").read_text(), netlist, cells=())
-    _, sweep = run_deck(tmp_path / "sweep", SWEEP, netlist, cells=())
+    cells = ("bias", "gallery_resistor_string_bias")
+    _, bench = run_deck(tmp_path / "bench", (ROOT / "benches" / "trim.sp").read_text(), netlist, cells=cells)
+    _, sweep = run_deck(tmp_path / "sweep", SWEEP, netlist, cells=cells)
     assert sweep["rc_sweep_ns"][0] == pytest.approx(bench["rc_code3_ns"][0], rel=0.005)
     assert 4.0 < sweep["rc_sweep_ns"][0] < 6.0

@@ -9,14 +9,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import write_sizes
+from conftest import drawn_fingers, finger_counts, port_labels, write_sizes
 from pohl.errors import DesignError
 from pohl.gallery import block_layout
 from pohl.render import load_sizes, render
 
 ROOT = Path(__file__).resolve().parents[1]
 INTEGRATOR = ROOT / "blocks" / "integrator"
-NUMBER = re.compile(r"^([\d.]+)u$")
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 
@@ -56,15 +55,7 @@ def test_top_cell_places_every_block(built):
 
 
 def test_every_port_labelled_on_metal_in_the_top_cell(built, tech):
-    top = built.cell("integrator")
-    labels = {}
-    for metal in METALS:
-        shapes = db.Region(top.shapes(built.layer(tech.layer(metal))))
-        for shape in top.shapes(built.layer(tech.label_layer(metal))).each():
-            spot = db.Box(shape.text_pos.x - 1, shape.text_pos.y - 1, shape.text_pos.x + 1, shape.text_pos.y + 1)
-            assert not (shapes & db.Region(spot)).is_empty(), f"label {shape.text_string} is not on {metal}"
-            labels[shape.text_string] = metal
-    assert sorted(labels) == sorted(integrator_layout.PORTS)
+    assert sorted(port_labels(built.cell("integrator"), tech, METALS)) == sorted(integrator_layout.PORTS)
 
 
 def test_trim_arrays_are_mirror_images_about_the_ota_axis(built):
@@ -105,34 +96,16 @@ def test_reset_pmos_wells_sit_on_vdd(tech):
     assert bulks == {"vdd"}
 
 
-def number(text):
-    match = NUMBER.match(text.split("=")[1])
-    assert match, f"size not understood: {text}"
-    return float(match.group(1))
-
-
 def netlist_fingers(sizes_path):
-    """Reset fingers per (drain and source, gate, bulk, w, l) of the rendered netlist."""
+    """Reset fingers of the rendered netlist, by finger_counts."""
     text = render((INTEGRATOR / "integrator.spice").read_text(), load_sizes(sizes_path))
-    fingers = Counter()
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) < 9 or not fields[5].startswith("sg13_lv_"):
-            continue
-        _, drain, gate, source, bulk, _, w, l, *_ = fields
-        fingers[(tuple(sorted((drain, source))), gate, bulk, round(number(w), 4), round(number(l), 4))] += 1
-    return fingers
+    return finger_counts(text.splitlines())
 
 
 def layout_fingers(sizes_path, tech):
     layout = db.Layout()
     layout.dbu = tech.dbu
-    fingers = Counter()
-    for group in integrator_layout.reset_groups(layout, tech, load_sizes(sizes_path)).values():
-        for line in group.primitive.devices:
-            _, drain, gate, source, bulk, _, w, l, _ = line.split()
-            fingers[(tuple(sorted((drain, source))), gate, bulk, round(number(w), 4), round(number(l), 4))] += 1
-    return fingers
+    return drawn_fingers(integrator_layout.reset_groups(layout, tech, load_sizes(sizes_path)))
 
 
 @pytest.mark.parametrize("change", [

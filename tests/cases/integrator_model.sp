@@ -28,3 +28,12 @@ Rbias  ibias  vss    100k
 .subckt gallery_resistor_string_input a b vss
 R1     a      b      50k
 .ends gallery_resistor_string_input
+
+* ideal stand-in for the bias block, 2 uA from each output
+.subckt bias ibias1 ibias2 ibias3 ibias4 pd vdd vss
+I1     vdd    ibias1 2u
+I2     vdd    ibias2 2u
+I3     vdd    ibias3 2u
+I4     vdd    ibias4 2u
+Rpd    pd     vss    1e12
+.ends bias

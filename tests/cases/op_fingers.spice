@@ -62,3 +62,12 @@ X23 cv cv vdd vdd sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.5u p
 X24 cs cs cs vdd sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.5u pre_layout=0
 X25 cmfb cs vdd vdd sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.5u pre_layout=0
 .ends ota
+
+* ideal stand-in for the bias block, 2 uA from each output
+.subckt bias ibias1 ibias2 ibias3 ibias4 pd vdd vss
+I1     vdd    ibias1 2u
+I2     vdd    ibias2 2u
+I3     vdd    ibias3 2u
+I4     vdd    ibias4 2u
+Rpd    pd     vss    1e12
+.ends bias

@@ -29,3 +29,12 @@ Gcn    outn   vcm    y      0      {gcm}
 Rbias  ibias  vss    100k
 Rdd    vdd    vss    {rsupply}
 .ends ota
+
+* ideal stand-in for the bias block, 2 uA from each output
+.subckt bias ibias1 ibias2 ibias3 ibias4 pd vdd vss
+I1     vdd    ibias1 2u
+I2     vdd    ibias2 2u
+I3     vdd    ibias3 2u
+I4     vdd    ibias4 2u
+Rpd    pd     vss    1e12
+.ends bias
