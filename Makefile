@@ -111,7 +111,8 @@ coefficients:
 $(BUILD)/extracted/gallery_resistor_string_input.spice: $(BUILD)/gds/gallery_resistor_string_input.gds
 	signoff extract signoff/integrator.toml gallery_resistor_string_input
 
-phase-study: $(BUILD)/extracted/integrator.spice $(BUILD)/extracted/gallery_resistor_string_input.spice
+phase-study: $(BUILD)/extracted/integrator.spice $(BUILD)/extracted/gallery_resistor_string_input.spice \
+		$(BUILD)/extracted/bias.spice
 	$(PYTHON) doc/phase_study.py
 
 # -----------------------------------------------------------------------------

@@ -55,12 +55,70 @@ The ports are listed below.
 2 Sizing
 ========
 
-SIZING
+The core and the output mirror were sized by ``python -m sizing.bias``, a
+differential evolution (SciPy) over batch ngspice operating points of the
+rendered schematic at the six corners, each output loaded by a copy of the
+OTA's bias diode. Each worker has its own run folder, each ngspice run one
+thread, the seed is fixed and the budget is counted in evaluations. The cost
+is a quarter of the block's current at ``hot`` in uA, plus 5 for every
+percent by which a corner's output leaves 2 uA times T/R by more than 1.5 %
+against ``typical``, plus 200 for every volt missing from the saturation
+margins of the core devices and from the start-up node's 0.1 V. The
+resistor only scales the current, so it is left out of the search and the
+chosen sizes get the segment length that puts 2 uA on each output at
+``typical``. The layout splits the wide side into mirrored halves, so its
+unit count is rounded to a multiple of four.
+
+Run ``bias-1`` (seed 1, 480 evaluations, a population of 16, four workers,
+361 s) chose the sizes below. Its worst figure is the law, 4.62 % off at
+``fast``; every margin is met, and a quarter of the block draws 4.00 uA at
+``hot``. The start-up is not searched. Its pull-up (0.3 um by 10 um, gate
+on ``vgn``) and the sense device (one mirror unit) were set after the run,
+so that ``sx`` stays below 0.1 V at every corner once the core runs while
+the block settles within the ``supply`` bench's 3 us after both ramps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Device
+     - Size
+   * - pair, diode side XM1
+     - ``sg13_lv_pmos``
+     - 9 fingers of 4.9 um, L = 1.95 um
+   * - pair, wide side XM2
+     - ``sg13_lv_pmos``
+     - 108 fingers of 4.9 um, L = 1.95 um
+   * - resistor XR
+     - ``rppd``
+     - 12 segments of 2 um by 46.04 um, with a dummy at each end
+   * - NMOS mirror XM3, XM4, XM5, XMSB
+     - ``sg13_lv_nmos``
+     - 1, 1, 2 and 1 fingers of 0.5 um, L = 10 um
+   * - output diode XM6 and outputs XMO1 to XMO4
+     - ``sg13_lv_pmos``
+     - 2 fingers of 4.39 um each, L = 5.62 um
+   * - start-up pull-up XMSA, kick XMSC
+     - ``sg13_lv_pmos``, ``sg13_lv_nmos``
+     - 0.3 um by 10 um, 0.3 um by 0.13 um
+   * - power-down, power-up and inverter
+     - ``sg13_lv_nmos``, ``sg13_lv_pmos``
+     - 0.5 um to 1 um, L = 0.13 um
 
 3 Layout
 ========
 
-LAYOUT
+The groups stand in one column, each in its own guard ring, with the
+resistor's gallery cell on the left and its ends level with the pair. The
+pair is at the bottom in three rows of one ``ntap`` ring: XM1 sits in the
+middle of the centre row, and XM2 fills both ends of that row and the rows
+above and below, so both devices share one centroid. The NMOS stack in its
+``ptap`` ring holds the mirror row, with the core and diode devices in the
+middle and the sense and copy devices on either side, and a row each for the
+power-down, kick and inverter devices. The output mirror's ``ntap`` ring
+holds the diode in the middle with the four outputs mirrored about it, and
+the last ``ntap`` ring holds the pull-up, inverter and power-up rows. Every
+dummy has its gate on the rail that holds it off.
 
 .. figure:: bias_layout.png
    :width: 60%
@@ -85,4 +143,19 @@ The start-up at ``cold`` is listed below, from ``make startup``.
 5 Open Figures
 ==============
 
-OPEN
+The output follows T/R within -2.9 % (``slow``) to +4.6 % (``fast``), not
+within the 2 % that would let the benches keep an ideal T/R source
+(stretch row ``bias_law``, pending row ``pohl:miss:bias_law``). The pair
+leaves deep weak inversion at the cold corners and the lv NMOS mirror's
+output conductance moves the output with VDD; cascodes would cost headroom
+at 1.14 V. Every bench therefore takes ``ibias`` from the extracted block,
+and the OTA's unity gain at ``slow`` is 519.5 MHz on the drawn law.
+
+Over the mismatch samples the output spreads by about 5 % either way, from
+the pair's threshold mismatch over the resistor's ln(K) thermal voltages.
+The RC rows are calibrated, so it reaches only the OTA's unity gain and
+current. After the 1 ns ramp at ``slow`` the block reads 1.5 % under its
+value after the restart at the end of the 3 us wait. With one pair of
+fingers per output, the output mirror is mirrored about its diode but its
+outputs do not share one centroid. The pair's 117 fingers make the block
+7417 um2.

@@ -8,7 +8,7 @@ POHL RC Integrator Design Review
 This table follows every finding of the design review of the architecture,
 of a second review of the plan, of the review of the OTA revision and of the
 review of the integrator as built, through to the fix and to the test or run
-that covers it. A finding whose part belongs to a later release step says so,
+that covers it, and the findings made while the bias block was built. A finding whose part belongs to a later release step says so,
 and its row stays open in the pending list of the sign-off configuration.
 Figures are from the sign-off run named in the OTA datasheet, section 4, on
 the extracted ``ota``, unless a row names another run.
@@ -420,7 +420,46 @@ One case of finding 27 did not hold when it was run. The finding put the
 input strings' share of the lag at 0.1 deg and the rest in the OTA's
 bandwidth in place. ``make phase-study`` (integrator datasheet, section
 4.1) drops the strings' extracted wiring alone, which moves the lag at
-30 MHz by 1.2 deg to 1.4 deg, and then replaces each string by one ideal
+30 MHz by 1.1 deg to 1.4 deg, and then replaces each string by one ideal
 resistor, which moves it by 9.7 deg to 12.6 deg at the six corners. The
 ``rppd`` model's own capacitance along the strings is therefore the largest
 single source, and the behavioural loop must carry it with the OTA's.
+
+
+9 Findings of the Bias Block
+============================
+
+Five faults were found while the bias block was designed and brought through
+sign-off. The first three were seen in schematic runs at the six corners
+that were not kept, and the figures of the last two are from the ``supply``
+bench on the schematic before each fix.
+
+An NMOS pair in weak inversion was tried first. The kit's lv NMOS has so
+low a threshold at long channels that the pair's diode sat under four
+thermal voltages of drain voltage at ``hot`` and left saturation, and the
+resistor's voltage came out at about twice ln(K) thermal voltages. The pair
+is PMOS, with its wells on ``vdd``.
+
+The drawn output follows T/R within -2.9 % to +4.6 % at the six corners,
+not within 2 %. The issue allowed the rows to be measured on the drawn law
+instead, so every OTA and integrator bench now takes ``ibias`` from the
+extracted block (``benches/bias.inc``) and no ideal bias source is left in
+any bench. The miss stays listed as ``pohl:miss:bias_law``.
+
+A pull-up with its gate on ``vss`` kept the kick device on at ``fast``,
+where it conducts more than the sense device sinks, and a weaker one let
+the core climb for about 4 us after the ramp at ``typical``. The pull-up's
+gate is on ``vgn``, so it is fully on in the zero-current state and
+weakens as the core comes up.
+
+With ``rst`` low the open integrator drifted with its offset in the
+``supply`` bench, and the current after the ramp read 68.4 uA against
+87.5 uA after the restart at ``typical``. The bench holds ``rst`` high, so
+both arrays stay cleared and the outputs sit at the CMFB's common mode.
+
+``pd`` first pulled only the NMOS gates and ``sx`` low. The pair's gate
+capacitance then held the PMOS gates for microseconds, and the block still
+drew 12.3 uA at ``typical`` half way through a 0.5 us pulse. The inverted
+``pd`` now pulls the pair's and the outputs' gates to ``vdd`` as well, and
+the held current is 0.7 uA to 1.9 uA with one integrator (bias datasheet,
+section 4).

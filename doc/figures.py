@@ -186,6 +186,10 @@ def log_values(folder, name):
     return [float(line.split("=")[1]) for line in log.read_text().splitlines() if line.startswith(f"{name} = ")]
 
 
+def fixed(values, index=0, places=2):
+    return f"{values[index]:.{places}f}" if len(values) > index else "-"
+
+
 def cell(values, index=0, digits=3):
     return f"{values[index]:.{digits}g}" if len(values) > index else "-"
 
@@ -315,7 +319,7 @@ def bias_rst(commit, stamp):
     for corner in CORNERS:
         folder = f"biasout/{corner}"
         law_rows.append([corner, cell(log_values(folder, "out_ua"), digits=4), cell(log_values(folder, "law_ua"), digits=4),
-                         cell(log_values(folder, "law_pct"), digits=3), cell(log_values(folder, "spread_pct"), digits=2)])
+                         cell(log_values(folder, "law_pct"), digits=3), fixed(log_values(folder, "spread_pct"))])
     supply_rows = []
     for corner in CORNERS:
         row = [corner]

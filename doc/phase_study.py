@@ -105,6 +105,7 @@ def deck(corner, variant):
         header(corner),
         ".include integrator.spice",
         f".include {EXTRACTED / 'gallery_resistor_string_input.spice'}",
+        f".include {EXTRACTED / 'bias.spice'}",
         bench,
         ".control",
         f"setcs project_root = {ROOT}",
@@ -136,7 +137,7 @@ def run(corner, variant, netlist_text):
 
 def main():
     netlist = EXTRACTED / "integrator.spice"
-    for path in (netlist, EXTRACTED / "gallery_resistor_string_input.spice"):
+    for path in (netlist, EXTRACTED / "gallery_resistor_string_input.spice", EXTRACTED / "bias.spice"):
         if not path.is_file():
             print(f"phase_study: {path} is missing; run make phase-study", file=sys.stderr)
             return 1

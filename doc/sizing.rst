@@ -98,7 +98,9 @@ layout.
 Only the T/R law of the bench's ideal ``ibias`` was used. No other law was
 offered to the sizing, because none has a drawn bias schematic yet. The
 ``hot`` current and the ``slow`` unity gain of that law are given with the
-results below.
+results below. Run ``ota-1`` was made that way. Since the bias block exists, the
+sizing's benches take ``ibias`` from its rendered schematic, as the
+sign-off benches take it from the extracted block.
 
 4 Results
 =========

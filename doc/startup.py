@@ -70,7 +70,7 @@ def main():
         match = SAMPLE.match(line)
         if match:
             time, supply, current, gate_p, gate_n = match.groups()
-            rows.append([time, f"{float(supply):.3f}", f"{float(current) * 1e6:.3f}", f"{float(gate_p):.3f}",
+            rows.append([time.removesuffix("u"), f"{float(supply):.3f}", f"{float(current) * 1e6:.3f}", f"{float(gate_p):.3f}",
                          f"{float(gate_n):.3f}"])
     if result.returncode or len(rows) != len(times):
         print(f"startup: {len(rows)} of {len(times)} samples, see {WORK / 'run.log'}", file=sys.stderr)

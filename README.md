@@ -16,7 +16,9 @@ mirrors, in `blocks/ota/`. The second is `trimcap`, one side's 3-bit trim
 capacitor array with its switches and bit inverters, in `blocks/trimcap/`.
 The third is `integrator`, the OTA with two trim arrays, two 50 kohm input
 resistors and the reset switches laid out as one cell, in
-`blocks/integrator/`, with its trim-code table and calibration routine.
+`blocks/integrator/`, with its trim-code table and calibration routine. The
+fourth is `bias`, the constant-gm reference that feeds the four
+integrators' `ibias`, with its start-up and power-down, in `blocks/bias/`.
 
 ## 1 Set-up
 
@@ -58,7 +60,9 @@ the typical corner, and the `wrong_trim_table` fault patch with it; both are
 committed. `python -m sizing.ladder LOG` proposes C0 and the unit of the
 trim arrays from that ladder. `make coefficients` writes the integrator's
 loop coefficients at every corner from the last sign-off run, and
-`make phase-study` measures where its excess phase comes from.
+`make phase-study` measures where its excess phase comes from. The bias
+block is sized by `python -m sizing.bias`, and `make startup` writes its
+start-up waveform at the cold corner.
 
 The OTA is sized by `make size`, a differential evolution over batch ngspice
 runs of the project's benches at the six corners, on the schematic with the
@@ -77,8 +81,9 @@ The folders are listed below.
 | `blocks/ota/` | OTA topology (SPICE), `sizes.toml`, wiring table and layout generator |
 | `blocks/trimcap/` | trim array topology, `sizes.toml` and layout generator |
 | `blocks/integrator/` | integrator topology, `sizes.toml`, layout generator, trim-code table and its generator, RC check, loop coefficient table and its generator |
+| `blocks/bias/` | bias reference topology, `sizes.toml` and layout generator |
 | `sizing/` | batch ngspice sizing of the OTA, wiring table, agreement check, report; C0 and unit of the trim arrays from the code ladder |
-| `benches/` | ngspice benches (`ac`, `slew`, `swing`, `op`, `cmloop`, `switch`, `codecap`, `loopgain`, `reset`, `transfer`, `trim`, `ladder`), their control scripts, the AC set-up of the RC benches and the shared ideal bias |
+| `benches/` | ngspice benches (`ac`, `slew`, `swing`, `op`, `cmloop`, `switch`, `codecap`, `loopgain`, `reset`, `transfer`, `trim`, `ladder`, `biasout`, `supply`), their control scripts, the AC set-up of the RC benches and the bias block's include |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `tests/` | pytest tests, own inputs in `cases/`, planted faults in `faults/` |
-| `doc/` | OTA, trim array and integrator datasheets and the design review table |
+| `doc/` | OTA, trim array, integrator and bias datasheets and the design review table |
