@@ -137,6 +137,7 @@ def evaluate(sizes, corners, folder, wiring=None, runs=RUNS, topology=TOPOLOGY):
 def with_bias(cells, folder):
     """The OTA netlist and the bias block's schematic in one file, since the
     benches take ibias from the bias block."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
     combined = Path(folder) / "cells.spice"
     combined.write_text(Path(cells).read_text() + "\n" + netlists(load_sizes(BIAS_SIZES)))
     return combined
