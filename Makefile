@@ -2,8 +2,26 @@
 # Makefile      build every layout and netlist, run the tests
 # -----------------------------------------------------------------------------
 
-PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
-BUILD  := build
+# Python: PYTHON where it is given, else the active virtual environment,
+# else the project's own environment build/venv, which make builds from
+# BASE_PYTHON (PYTHON_EXE where it is set, else python3) when it is missing.
+VENV        := build/venv
+BASE_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+ifneq ($(VIRTUAL_ENV),)
+PYTHON      ?= $(VIRTUAL_ENV)/bin/python
+endif
+PYTHON      ?= $(VENV)/bin/python
+ENVIRONMENT := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/bin/python,)
+BUILD       := build
+GALLERY     := $(BUILD)/gallery.stamp
+SOURCES     := $(wildcard pohl/*.py)
+
+ifeq ($(MAKELEVEL),0)
+$(info make: Python is $(PYTHON)$(if $(ENVIRONMENT), (the project's environment, made from $(BASE_PYTHON) where missing)))
+endif
+
+# A recipe that fails leaves no target that a later make would trust.
+.DELETE_ON_ERROR:
 
 OTA_VIEWS        := $(BUILD)/netlist/ota.spice $(BUILD)/gds/ota.gds
 TRIMCAP_VIEWS    := $(BUILD)/netlist/trimcap.spice $(BUILD)/gds/trimcap.gds
@@ -16,20 +34,32 @@ TRIM_SCRIPT      := $(BUILD)/trim/table.ctl
 all: gallery ota trimcap integrator bias trim-script
 
 # -----------------------------------------------------------------------------
+# Python environment
+# -----------------------------------------------------------------------------
+$(VENV)/bin/python:
+	$(BASE_PYTHON) -c 'import sys, pohl.environment; sys.exit(pohl.environment.main())'
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q -e '.[test]'
+
+# -----------------------------------------------------------------------------
 # Primitive gallery
 # -----------------------------------------------------------------------------
-gallery:
+gallery: $(GALLERY)
+
+$(GALLERY): $(SOURCES) blocks/ota/layout.py blocks/ota/sizes.toml blocks/trimcap/sizes.toml \
+		blocks/bias/layout.py blocks/bias/sizes.toml | $(ENVIRONMENT)
 	$(PYTHON) -m pohl.gallery build
+	touch $@
 
 # -----------------------------------------------------------------------------
 # OTA
 # -----------------------------------------------------------------------------
 ota: $(OTA_VIEWS)
 
-$(BUILD)/netlist/ota.spice: blocks/ota/ota.spice blocks/ota/sizes.toml pohl/render.py
+$(BUILD)/netlist/ota.spice: blocks/ota/ota.spice blocks/ota/sizes.toml $(SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) -m pohl.render blocks/ota/ota.spice blocks/ota/sizes.toml $@
 
-$(BUILD)/gds/ota.gds: blocks/ota/layout.py blocks/ota/sizes.toml $(wildcard pohl/*.py)
+$(BUILD)/gds/ota.gds: blocks/ota/layout.py blocks/ota/sizes.toml $(SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) blocks/ota/layout.py blocks/ota/sizes.toml $@
 
 # -----------------------------------------------------------------------------
@@ -37,10 +67,10 @@ $(BUILD)/gds/ota.gds: blocks/ota/layout.py blocks/ota/sizes.toml $(wildcard pohl
 # -----------------------------------------------------------------------------
 trimcap: $(TRIMCAP_VIEWS)
 
-$(BUILD)/netlist/trimcap.spice: blocks/trimcap/trimcap.spice blocks/trimcap/sizes.toml pohl/render.py
+$(BUILD)/netlist/trimcap.spice: blocks/trimcap/trimcap.spice blocks/trimcap/sizes.toml $(SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) -m pohl.render blocks/trimcap/trimcap.spice blocks/trimcap/sizes.toml $@
 
-$(BUILD)/gds/trimcap.gds: blocks/trimcap/layout.py blocks/trimcap/sizes.toml $(wildcard pohl/*.py)
+$(BUILD)/gds/trimcap.gds: blocks/trimcap/layout.py blocks/trimcap/sizes.toml $(SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) blocks/trimcap/layout.py blocks/trimcap/sizes.toml $@
 
 # -----------------------------------------------------------------------------
@@ -48,12 +78,12 @@ $(BUILD)/gds/trimcap.gds: blocks/trimcap/layout.py blocks/trimcap/sizes.toml $(w
 # -----------------------------------------------------------------------------
 integrator: $(INTEGRATOR_VIEWS)
 
-$(BUILD)/netlist/integrator.spice: blocks/integrator/integrator.spice blocks/integrator/sizes.toml pohl/render.py
+$(BUILD)/netlist/integrator.spice: blocks/integrator/integrator.spice blocks/integrator/sizes.toml $(SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) -m pohl.render blocks/integrator/integrator.spice blocks/integrator/sizes.toml $@
 
 $(BUILD)/gds/integrator.gds: blocks/integrator/layout.py blocks/integrator/sizes.toml \
 		blocks/ota/layout.py blocks/ota/sizes.toml blocks/trimcap/layout.py blocks/trimcap/sizes.toml \
-		$(wildcard pohl/*.py)
+		$(SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) blocks/integrator/layout.py blocks/integrator/sizes.toml $@
 
 # -----------------------------------------------------------------------------
@@ -61,17 +91,17 @@ $(BUILD)/gds/integrator.gds: blocks/integrator/layout.py blocks/integrator/sizes
 # -----------------------------------------------------------------------------
 bias: $(BIAS_VIEWS)
 
-$(BUILD)/netlist/bias.spice: blocks/bias/bias.spice blocks/bias/sizes.toml pohl/render.py
+$(BUILD)/netlist/bias.spice: blocks/bias/bias.spice blocks/bias/sizes.toml $(SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) -m pohl.render blocks/bias/bias.spice blocks/bias/sizes.toml $@
 
-$(BUILD)/gds/bias.gds: blocks/bias/layout.py blocks/bias/sizes.toml $(wildcard pohl/*.py)
+$(BUILD)/gds/bias.gds: blocks/bias/layout.py blocks/bias/sizes.toml $(SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) blocks/bias/layout.py blocks/bias/sizes.toml $@
 
 # Start-up waveform of the extracted block at cold, for its datasheet
 $(BUILD)/extracted/bias.spice: $(BIAS_VIEWS)
 	signoff extract signoff/integrator.toml bias
 
-startup: $(BUILD)/extracted/bias.spice
+startup: $(BUILD)/extracted/bias.spice | $(ENVIRONMENT)
 	$(PYTHON) doc/startup.py
 
 # -----------------------------------------------------------------------------
@@ -82,7 +112,7 @@ startup: $(BUILD)/extracted/bias.spice
 # integrator at typical, after the integrator has changed.
 trim-script: $(TRIM_SCRIPT)
 
-$(TRIM_SCRIPT): blocks/integrator/trim_table.csv blocks/integrator/trim_table.py
+$(TRIM_SCRIPT): blocks/integrator/trim_table.csv blocks/integrator/trim_table.py | $(ENVIRONMENT)
 	$(PYTHON) blocks/integrator/trim_table.py script $< $@
 
 # The ladder is judged against the old table, so its verdict is ignored here;
@@ -97,13 +127,13 @@ trim-table: all
 $(BUILD)/extracted/integrator.spice: $(INTEGRATOR_VIEWS) $(OTA_VIEWS) $(TRIMCAP_VIEWS)
 	signoff extract signoff/integrator.toml integrator
 
-rc-check: $(BUILD)/extracted/integrator.spice $(TRIM_SCRIPT)
+rc-check: $(BUILD)/extracted/integrator.spice $(TRIM_SCRIPT) | $(ENVIRONMENT)
 	signoff sim signoff/integrator.toml trim --corner typical
 	$(PYTHON) blocks/integrator/rc_check.py $< $(BUILD)/signoff/integrator.sim.trim/spec/trim/typical/run.log
 
 # Loop coefficients of the trimmed integrator at every corner, from the last
 # sign-off run, for the behavioural loop
-coefficients:
+coefficients: | $(ENVIRONMENT)
 	$(PYTHON) blocks/integrator/coefficients.py $(BUILD)/signoff/integrator blocks/integrator/coefficients.csv
 
 # Excess phase of the extracted integrator with its strings, loads and
@@ -112,13 +142,13 @@ $(BUILD)/extracted/gallery_resistor_string_input.spice: $(BUILD)/gds/gallery_res
 	signoff extract signoff/integrator.toml gallery_resistor_string_input
 
 phase-study: $(BUILD)/extracted/integrator.spice $(BUILD)/extracted/gallery_resistor_string_input.spice \
-		$(BUILD)/extracted/bias.spice
+		$(BUILD)/extracted/bias.spice | $(ENVIRONMENT)
 	$(PYTHON) doc/phase_study.py
 
 # -----------------------------------------------------------------------------
 # Tests and housekeeping
 # -----------------------------------------------------------------------------
-test: all
+test: all | $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) size-check agreement rc-check
 
@@ -128,17 +158,17 @@ clean:
 # -----------------------------------------------------------------------------
 # Planted faults, run by signoff in a copy of the project
 # -----------------------------------------------------------------------------
-missing-guard-ring:
+missing-guard-ring: | $(ENVIRONMENT)
 	$(PYTHON) tests/faults/missing_guard_ring.py $(BUILD)/gds/ota.gds
 
 # -----------------------------------------------------------------------------
 # Datasheet tables and layout picture, from the last sign-off run
 # -----------------------------------------------------------------------------
-doc:
+doc: | $(ENVIRONMENT)
 	$(PYTHON) doc/figures.py
 
 # gm/Id and fT of the lv devices, for the characterisation report
-characterise:
+characterise: | $(ENVIRONMENT)
 	$(PYTHON) doc/characterise.py
 
 # -----------------------------------------------------------------------------
@@ -149,15 +179,17 @@ characterise:
 $(BUILD)/extracted/ota.spice: $(OTA_VIEWS)
 	signoff extract signoff/integrator.toml ota
 
-wiring: $(BUILD)/extracted/ota.spice
+wiring: $(BUILD)/extracted/ota.spice | $(ENVIRONMENT)
 	$(PYTHON) -m sizing.wiring $< ota blocks/ota/wiring.csv
 
-agreement: $(BUILD)/extracted/ota.spice
+agreement: $(BUILD)/extracted/ota.spice | $(ENVIRONMENT)
 	$(PYTHON) -m sizing.agreement --corner slow
 
-size:
-	$(PYTHON) -m sizing.search --evaluations 900 --popsize 3 --workers 2 --seed 3 --name ota --write
+size: | $(ENVIRONMENT)
+	$(PYTHON) -m sizing.search --evaluations 756 --popsize 3 --workers 2 --seed 5 \
+	    --corners slow,fast,hot,cold,heavy --name ota-1 --write
 
-# a few evaluations at one corner, for CI
-size-check:
-	$(PYTHON) -m sizing.search --evaluations 24 --popsize 1 --workers 2 --corners slow --name check
+# a short search of three variables at one corner, for CI, with a verdict
+size-check: | $(ENVIRONMENT)
+	$(PYTHON) -m sizing.search --evaluations 24 --popsize 2 --workers 2 --corners slow --name check \
+	    --variables input_pair.w,mirror.w,bias.units.tail --verdict

@@ -1,4 +1,7 @@
 * ac: OTA open-loop differential gain, unity-gain frequency, phase margin, mirror pole, loaded gain
+* -----------------------------------------------------------------------------
+* ac.sp      OTA gain, unity gain and phase margin
+* -----------------------------------------------------------------------------
 
 * -----------------------------------------------------------------------------
 * Supplies and bias

@@ -1,5 +1,5 @@
 * -----------------------------------------------------------------------------
-* bias.inc      ibias from the bias block, on a supply of its own
+* bias.inc      ibias from the bias block on a separate supply
 * -----------------------------------------------------------------------------
 * The bench's cell takes the first output. The others feed copies of the
 * OTA's bias diode, as the other integrators load them; a bench that puts a

@@ -1,4 +1,7 @@
 * biasout: the bias block's four output currents against the T/R law
+* -----------------------------------------------------------------------------
+* biasout.sp      bias block output currents against the T/R law
+* -----------------------------------------------------------------------------
 
 * -----------------------------------------------------------------------------
 * Supply, bias block and the integrators' loads

@@ -1,6 +1,6 @@
 *ng_script
 * -----------------------------------------------------------------------------
-* calibrate.ctl      trim routine: measure at code 3, look up, measure again
+* calibrate.ctl      trim calibration from one measurement at code 3
 * -----------------------------------------------------------------------------
 * The code is held until the junction temperature has moved by more than
 * recal_k since it was chosen. moved_temp is the largest such move inside

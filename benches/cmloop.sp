@@ -1,4 +1,7 @@
 * cmloop: OTA common-mode feedback loop gain and phase margin
+* -----------------------------------------------------------------------------
+* cmloop.sp      OTA common-mode loop gain and phase margin
+* -----------------------------------------------------------------------------
 
 * -----------------------------------------------------------------------------
 * Supplies and bias

@@ -1,4 +1,7 @@
 * codecap: trim array capacitance from in to out at every code
+* -----------------------------------------------------------------------------
+* codecap.sp      trim array capacitance at every code
+* -----------------------------------------------------------------------------
 
 .param vcm_level = 0.6
 .param code = 0

@@ -1,6 +1,6 @@
 *ng_script
 * -----------------------------------------------------------------------------
-* coefficients.ctl      loop coefficients of the integrator at the code in use
+* coefficients.ctl      integrator loop coefficients at the code in use
 * -----------------------------------------------------------------------------
 * The DC gain is read at 1 kHz, above the servo and far below the
 * integrator's pole near 1.6 MHz. The lag is that of H beyond the 90 deg of

@@ -1,6 +1,6 @@
 *ng_script
 * -----------------------------------------------------------------------------
-* inband.ctl      in-band RC at 10 MHz, rc = 1 / (2 pi f |H|)
+* inband.ctl      in-band RC of the integrator at 10 MHz
 * -----------------------------------------------------------------------------
 * H runs from inp - inn to outp - outn at the integrator's pins. The OTA's
 * gain in place, from sa - sb to the outputs, gives its output time

@@ -1,4 +1,7 @@
 * ladder: in-band RC at all eight codes, and the worst error the trim table leaves
+* -----------------------------------------------------------------------------
+* ladder.sp      in-band RC ladder and worst trim-table error
+* -----------------------------------------------------------------------------
 
 .include $ROOT/benches/integrator_ac.inc
 

@@ -1,4 +1,7 @@
 * loopgain: differential and common-mode loop of the integrator as built
+* -----------------------------------------------------------------------------
+* loopgain.sp      differential and common-mode loops of the integrator
+* -----------------------------------------------------------------------------
 
 * -----------------------------------------------------------------------------
 * Supplies, bias and trim code

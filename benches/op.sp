@@ -1,4 +1,7 @@
 * op: OTA operating point, headroom of the tail and of the output stack, rppd drift
+* -----------------------------------------------------------------------------
+* op.sp      OTA operating point, headroom and rppd drift
+* -----------------------------------------------------------------------------
 
 * -----------------------------------------------------------------------------
 * Supplies and bias

@@ -1,6 +1,6 @@
 *ng_script
 * -----------------------------------------------------------------------------
-* range.ctl      worst error that the trim table leaves over the spread
+* range.ctl      worst trim-table error over the RC spread
 * -----------------------------------------------------------------------------
 * A part whose RC is spread by f reads the ratio f at code 3, and the code
 * that the table gives it then leaves f RC(k) / RC(3) of the target. The

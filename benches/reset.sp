@@ -1,4 +1,7 @@
 * reset: reset switch resistance and the charge left after a 6 ns reset
+* -----------------------------------------------------------------------------
+* reset.sp      reset switch resistance and charge left after reset
+* -----------------------------------------------------------------------------
 
 * -----------------------------------------------------------------------------
 * Supplies, bias and code 7

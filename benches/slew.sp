@@ -1,4 +1,7 @@
 * slew: OTA single-ended slew rate, capacitive unity-gain loop
+* -----------------------------------------------------------------------------
+* slew.sp      OTA single-ended slew rate in a unity-gain loop
+* -----------------------------------------------------------------------------
 
 * -----------------------------------------------------------------------------
 * Supplies and bias

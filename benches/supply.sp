@@ -1,4 +1,7 @@
 * supply: current of one integrator with a quarter of the bias, after a VDD ramp
+* -----------------------------------------------------------------------------
+* supply.sp      integrator supply current after a VDD ramp
+* -----------------------------------------------------------------------------
 
 * -----------------------------------------------------------------------------
 * Supplies, ramp and power-down

@@ -1,4 +1,7 @@
 * swing: OTA differential output range at half the peak gain
+* -----------------------------------------------------------------------------
+* swing.sp      OTA differential output swing at half peak gain
+* -----------------------------------------------------------------------------
 
 * -----------------------------------------------------------------------------
 * Supplies and bias

@@ -1,4 +1,7 @@
 * switch: series resistance of each trim unit's switch, bit high
+* -----------------------------------------------------------------------------
+* switch.sp      series resistance of each trim unit's switch
+* -----------------------------------------------------------------------------
 
 * -----------------------------------------------------------------------------
 * Supplies, bits and the two plates

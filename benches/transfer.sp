@@ -1,4 +1,7 @@
 * transfer: integrator DC transfer in both polarities, rst low
+* -----------------------------------------------------------------------------
+* transfer.sp      integrator DC transfer in both polarities
+* -----------------------------------------------------------------------------
 
 * -----------------------------------------------------------------------------
 * Supplies, bias and code 3

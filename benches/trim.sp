@@ -1,4 +1,7 @@
 * trim: in-band RC at code 3, the calibrated code, and that code after a 20 K move
+* -----------------------------------------------------------------------------
+* trim.sp      in-band RC before and after calibration
+* -----------------------------------------------------------------------------
 
 .include $ROOT/benches/integrator_ac.inc
 

@@ -1,6 +1,6 @@
-==============================
+===================================
 Bias Reference Datasheet (``bias``)
-==============================
+===================================
 
 1 Design
 ========

@@ -20,8 +20,6 @@ The table gives the gate voltage at gm/Id = 18 and fT at gm/Id = 10.
 
 .. include:: characterisation_table.rst
 
-The eight rows that the architecture plan, section 4.1, lists agree with it
-within 0.01 V and 0.1 GHz. The operating-point value ``cgg`` of the PSP model
-leaves out the overlap capacitance, so an fT computed from it (last column)
-reads 1.5 to 3.5 times higher than the small-signal fT, which is the one to
-size with.
+The operating-point value ``cgg`` of the PSP model leaves out the overlap
+capacitance, so an fT computed from it (last column) reads 1.5 to 3.5 times
+higher than the small-signal fT, which is the one to size with.

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# characterise.py      gm/Id and fT of the lv devices at three corners
+# characterise.py      gm/Id and fT of lv devices at three corners
 # -----------------------------------------------------------------------------
 
 import os

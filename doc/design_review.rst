@@ -6,7 +6,7 @@ POHL RC Integrator Design Review
 =======
 
 This table follows every finding of the design review of the architecture,
-of a second review of the plan, of the review of the OTA revision and of the
+of a second review of the architecture, of the review of the OTA revision and of the
 review of the integrator as built, through to the fix and to the test or run
 that covers it, and the findings made while the bias block was built. A finding whose part belongs to a later release step says so,
 and its row stays open in the pending list of the sign-off configuration.
@@ -141,8 +141,8 @@ shows it, and its state is given below.
        benches must load the outputs with the resistors that they drive.
    * - 2
      - ``swing`` bench, extracted ``ota``, six corners.
-     - 0.164 V at ``hot`` to 0.250 V at ``fast``. The case holds for the
-       plan: no row held the swing.
+     - 0.164 V at ``hot`` to 0.250 V at ``fast``. The case holds, because
+       no row held the swing.
      - Partly fixed. Project row ``output_swing`` (at least 0.15 V per
        side) gates sign-off, and the sizing penalises a swing below
        0.165 V at any corner (sizing report, section 1); the revised OTA
@@ -152,8 +152,8 @@ shows it, and its state is given below.
      - ``op`` bench: the bias ``rppd`` (w = 2 um, l = 20 um) at -40 C and
        85 C against 27 C, every resistor corner.
      - 0.991 and 1.010 of the 27 C value, 1.9 % over the range, which
-       agrees with 0.990 and 1.011 from the plan's coefficients. The case
-       holds.
+       agrees with 0.990 and 1.011 from the ``rppd`` temperature
+       coefficients of 170 ppm/K and 0.4 ppm/K2. The case holds.
      - Not built yet. Recalibration after a move of more than 20 K, and a
        bench that holds a code over that move, are in the pending rows of
        the calibration and ``rc_trim``.
@@ -228,7 +228,7 @@ their state in this release.
      - The mirror and cascode rows of both sides share one ``ntap`` ring on
        the pair's ``ptap`` ring, with one Metal2 strap for each of ``d1a``
        and ``d1b``.
-     - Extracted wiring 4.8 fF on ``d1a`` and 4.4 fF on ``d1b``, against the 3 fF of the plan; in the pending row of ``sqnr``, since ``loop_phase_margin`` is met.
+     - Extracted wiring 4.8 fF on ``d1a`` and 4.4 fF on ``d1b``, against the layout's aim of 3 fF; in the pending row of ``sqnr``, since ``loop_phase_margin`` is met.
 
 5 Findings of the First OTA Layout
 ==================================
@@ -340,7 +340,7 @@ level) is not in it. Its worst margin, 77.5 deg, leaves room for that.
 
 
 8 Findings of the Review of the Integrator as Built
-====================================================
+===================================================
 
 The five findings of the review of the integrator signed off at commit
 ``ab59a41`` are listed below with their state in this release. The figures

@@ -1,6 +1,6 @@
-=======================
+=================
 OTA Sizing Report
-=======================
+=================
 
 1 Method
 ========
@@ -141,6 +141,13 @@ projected wiring as ``explore4``, and their sizes were not laid out.
 Schematic variants run with scratch scripts that were not kept showed that
 the mirror devices must be held in saturation by the cascode bias and that a
 longer bias unit raises the tail current at ``cold``, and the variables and
-bounds of the runs were chosen from them. ``make size`` runs a search of 900
-evaluations at the six corners from the committed sizes on two workers and
-writes its best sizes into ``sizes.toml``.
+bounds of the runs were chosen from them.
+
+``make size`` runs the search of ``ota-1`` again (seed 5, 756 evaluations,
+a population of 63, the five corners) from the committed sizes on two
+workers and writes its best sizes into ``sizes.toml``. Its benches now take
+``ibias`` from the bias block's schematic, so it need not return the sizes of
+``ota-1``. ``make size-check`` is a short search of three variables
+(``input_pair.w``, ``mirror.w`` and ``bias.units.tail``) at ``slow``, 24
+evaluations in a first population of six and three generations, which passes
+when its best point meets the limit of every penalty.

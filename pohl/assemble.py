@@ -11,7 +11,7 @@ import klayout.db as db
 
 from pohl.errors import DesignError
 from pohl.mos import geometry
-from pohl.render import device_size, group_entry, load_sizes
+from pohl.render import check_devices, device_size, group_entry, load_sizes
 from pohl.ring import guard_ring
 from pohl.route import box, draw, label
 from pohl.tech import default_tech
@@ -465,17 +465,25 @@ def label_ports(cell, tech, router, ports):
 def write_block(draw_block, sizes_path, output):
     """Draw a block from its sizes file into a fresh layout and write the GDS."""
     tech = default_tech()
+    sizes = load_sizes(sizes_path)
+    check_devices(sizes_path, sizes, tech)
     layout = db.Layout()
     layout.dbu = tech.dbu
-    top_cell, _ = draw_block(layout, tech, load_sizes(sizes_path))
+    top_cell, _ = draw_block(layout, tech, sizes)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(output))
     return top_cell
 
 
 def command(argv, build):
+    """A block's command line; a bad size or kit ends in one line and writes nothing."""
     if len(argv) != 3:
         print("usage: layout.py SIZES OUTPUT_GDS", file=sys.stderr)
         return 2
-    build(argv[1], argv[2])
+    try:
+        build(argv[1], argv[2])
+    except DesignError as error:
+        Path(argv[2]).unlink(missing_ok=True)
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
     return 0

@@ -216,7 +216,11 @@ def main(argv):
     if len(argv) < 2 or argv[1] != "build":
         print("usage: python -m pohl.gallery build [CELL ...]", file=sys.stderr)
         return 2
-    build("build", argv[2:] or None)
+    try:
+        build("build", argv[2:] or None)
+    except DesignError as error:
+        print(f"gallery: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

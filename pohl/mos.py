@@ -11,8 +11,8 @@ from pohl.route import box, cut_array, draw
 from pohl.tech import default_tech
 
 SUPPLY    = {"nmos": "vss", "pmos": "vdd"}
-CLEARANCE = 0.1     # um from a poly head or end cap to the nearest track
-BAR       = 0.16    # um, height of a poly bar that joins a run of gates
+CLEARANCE = 0.1     # um, poly head or end cap to track
+BAR       = 0.16    # um, poly bar height
 ROW_KEYS  = {"gates", "diffusions", "w", "l", "flip", "bars", "landing", "order", "x"}
 
 
@@ -51,8 +51,7 @@ def check_dummies(caller, dummies):
 
 
 def check_off_net(caller, device, off_net):
-    """The net of every dummy gate, which must be the rail that holds the
-    device off: a dummy gated by a signal net turns on once that net moves."""
+    """Net of every dummy gate, which must be the rail that holds it off."""
     rail = SUPPLY[device]
     if off_net is None:
         return rail
@@ -63,8 +62,8 @@ def check_off_net(caller, device, off_net):
 
 
 def check_diffusions(caller, rows, supplies):
-    """A finger with source and drain on one signal net would be extracted
-    with that net's whole diffusion area a second time."""
+    """Refuse a finger with source and drain on one signal net, because the
+    extraction would count that net's whole diffusion a second time."""
     for number, row in enumerate(rows):
         diffusions = row["diffusions"]
         for index in range(len(diffusions) - 1):
@@ -79,15 +78,13 @@ def check_diffusions(caller, rows, supplies):
 # -----------------------------------------------------------------------------
 
 def junction(tech, w, l):
-    """Drain or source area (um2) and perimeter (um) of one finger, half a
-    shared diffusion column as the extraction gives it."""
+    """Area (um2) and perimeter (um) of half a shared diffusion column."""
     half = geometry(tech, w, l)["gate_gap"] + tech.rule("Cnt_a") / 2
     return w * half, w + 2 * half
 
 
 def geometry(tech, w, l):
-    """Pitch and heights of one row of fingers, with the active from 0 to w
-    and the gate side up."""
+    """Pitch and heights of one row, active from 0 to w, gate side up."""
     rule = tech.rule
     contact, contact_space = rule("Cnt_a"), rule("Cnt_b")
     active_enclosure, poly_enclosure = rule("Cnt_c"), rule("Cnt_d")
@@ -99,8 +96,9 @@ def geometry(tech, w, l):
     if not tech.on_grid((head - l) / 2):
         head += tech.grid
 
-    # A finger narrower than one contact gets a pad of diffusion around each
-    # contact, held Gat.d off the gate, so the contacts move out to gate_gap.
+    # A finger narrower than one contact gets a diffusion pad around each
+    # contact. The pads are held Gat.d off the gate, so the contacts move out
+    # to gate_gap.
     if narrow:
         pad_bottom = tech.snap((w - pad) / 2)
         contact_y0, contact_top = pad_bottom + active_enclosure, pad_bottom + pad - active_enclosure
@@ -113,23 +111,21 @@ def geometry(tech, w, l):
         contact_top = contact_y0 + span
         diffusion_bottom, diffusion_top = 0.0, w
 
-    # The poly contact sits higher than Cnt.e asks, so that the gate's Metal1
-    # clears the corner of the neighbouring source or drain Metal1 by M1.b.
+    # The poly contact is placed higher than Cnt.e asks, so that the gate's
+    # Metal1 clears the corner of the neighbouring diffusion Metal1 by M1.b.
     head_y = tech.snap(max(diffusion_top + rule("Cnt_e"), contact_top + endcap + metal_space + endcap), up=True)
     head_top = head_y + contact + poly_enclosure
     bar_y = tech.snap(max(w + rule("Gat_c"), diffusion_top + rule("Gat_d")), up=True)
-    # Tracks are as narrow as a via with its side enclosure, the end caps lying
-    # along the track; levels stay far enough apart for the Metal1 via pads of
-    # two facing rows.
     track = max(rule("Mn_a"), rule("V1_a") + 2 * rule("Mn_c"))
     return dict(
         w=w, l=l, pad=pad, narrow=narrow, gate_gap=gate_gap, pitch=l + 2 * gate_gap + contact, head=head,
         pad_bottom=pad_bottom, contact_y0=contact_y0, contact_top=contact_top,
         diffusion_bottom=diffusion_bottom, diffusion_top=diffusion_top,
         head_y=head_y, head_top=head_top, bar_y=bar_y, bar_top=bar_y + BAR,
+        # The track pitch also clears the Metal1 via pads of two facing rows.
         track=track, track_pitch=max(track + rule("Mn_b"), rule("V1_a") + 2 * rule("V1_c1") + rule("M1_b")),
-        # A via pad that a facing row brings down to the first gate level must
-        # clear the Metal1 of the heads and dummy ties.
+        # A facing row can bring a via pad down to the first gate level, so
+        # that level is held clear of the head and dummy tie Metal1.
         gate_track_0=tech.snap(max(head_top + CLEARANCE + track / 2,
                                    head_top - poly_enclosure + endcap + metal_space + rule("V1_a") / 2
                                    + rule("V1_c1")), up=True),
@@ -142,9 +138,7 @@ def geometry(tech, w, l):
 # -----------------------------------------------------------------------------
 
 def resolve_gates(row, off_net):
-    """Per finger: ("net", net, head) for a gate with its own contact,
-    ("bar", net) for a gate reached through a poly bar, or ("tie", index)
-    for a dummy tied on Metal1 to the supply diffusion at index."""
+    """Per finger ("net", net), ("bar", net) or ("tie", diffusion index)."""
     gates, diffusions = row["gates"], row["diffusions"]
     fingers = len(gates)
     kinds = [None] * fingers
@@ -155,8 +149,8 @@ def resolve_gates(row, off_net):
         left, right = diffusions[index], diffusions[index + 1]
         outer = index if index < fingers / 2 else index + 1
 
-        # Two dummies side by side tie to the diffusion they share, else
-        # their Metal1 ties would crowd each other's heads.
+        # Two dummies side by side tie to the diffusion they share, because
+        # separate Metal1 ties would crowd each other's heads.
         if left == right == off_net and index + 1 < fingers and gates[index + 1] is None:
             outer = index + 1
         elif left == right == off_net and index > 0 and gates[index - 1] is None:
@@ -168,7 +162,7 @@ def resolve_gates(row, off_net):
         else:
             kinds[index] = ("net", off_net)
 
-    # runs of barred gates, each reached at its landing finger
+    # barred gate runs
     index = 0
     while index < fingers:
         gate = gates[index]
@@ -188,9 +182,8 @@ def resolve_gates(row, off_net):
 
 
 def pack_levels(intervals, order, space, alone=()):
-    """Track levels nearest first: one level for each entry of order (a net
-    or a tuple of nets), then the other nets packed first-fit, except the
-    nets in alone, which get a level each."""
+    """Track levels nearest first, order's entries then first-fit packing;
+    each net in alone gets a level of its own."""
     def apart(first, second):
         return intervals[first][1] + space <= intervals[second][0] or intervals[second][1] + space <= intervals[first][0]
 
@@ -223,8 +216,7 @@ class Crowded(Exception):
 
 
 def draw_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, caller="mos"):
-    """Draw rows of fingers stacked upwards, as in stack_rows; a net whose
-    tracks cannot be joined on shared levels is given levels of its own."""
+    """stack_rows, retried with levels of its own for a crowded net."""
     off_net = check_off_net(caller, device, off_net)
     alone = set()
     while True:
@@ -238,18 +230,10 @@ def draw_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, cal
 
 
 def stack_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, caller, alone):
-    """Draw rows of fingers stacked upwards; each row is a dict with gates
-    (None for a dummy), diffusions, w, l and optionally flip (gate side
-    down), bars (gate nets joined by poly), landing ({net: x} of a bar's
-    contact), order (the nearest track levels, each a net or a tuple of
-    nets) and x (offset in um).
-
-    Every net gets a Metal2 track on its side of the row, gate nets on the
-    gate side and diffusion nets on the other; nets that do not overlap
-    share a level, except the nets in alone. Where two rows face each other
-    and their outermost levels hold a common net, the two levels become one.
-    Neighbouring tracks of one net are joined by Metal3 jumpers.
-    """
+    """Rows of fingers stacked upwards. A row holds gates (None for a dummy),
+    diffusions, w and l, and optionally flip (gate side down), bars (gate
+    nets joined in poly), landing ({net: x} of a bar's contact), order
+    (nearest track levels) and x (offset in um)."""
     rule = tech.rule
     contact = rule("Cnt_a")
     column = rule("V1_a") + 2 * rule("V1_c")
@@ -268,7 +252,7 @@ def stack_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, ca
         return low - overhang - extra, high + overhang + extra
 
     # -------------------------------------------------------------------------
-    # Plan each row: columns, levels and local extents
+    # Row plans
     # -------------------------------------------------------------------------
     plans = []
     for row in rows:
@@ -278,6 +262,7 @@ def stack_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, ca
         x0 = tech.snap(row["x"])
         kinds, runs = resolve_gates(row, off_net)
 
+        # gate and diffusion columns
         def gate_x(index):
             left = x0 + index * pitch + contact / 2 + shape["gate_gap"]
             head_left = left - tech.snap((shape["head"] - row["l"]) / 2)
@@ -293,6 +278,7 @@ def stack_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, ca
             gate_columns.append((gate_x(middle)[2], net))
         diffusion_columns = [(x0 + index * pitch, net) for index, net in enumerate(row["diffusions"])]
 
+        # track levels per side
         sides = {}
         for side, columns in (("gate", gate_columns), ("diffusion", diffusion_columns)):
             reach = {}
@@ -303,7 +289,7 @@ def stack_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, ca
             sides[side] = dict(columns=columns, reach=reach,
                                levels=pack_levels(intervals, row["order"], space, alone))
 
-        # a level reaches as far as its track or the Metal1 pads of its vias
+        # row top and bottom
         track_pitch = shape["track_pitch"]
         reach_out = max(shape["track"] / 2, via / 2 + via_cap)
         gate_levels, diffusion_levels = len(sides["gate"]["levels"]), len(sides["diffusion"]["levels"])
@@ -317,7 +303,7 @@ def stack_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, ca
                           gate_x=gate_x, top=top, bottom=bottom))
 
     # -------------------------------------------------------------------------
-    # Stack the rows, joining facing outermost levels that share a net
+    # Row stacking
     # -------------------------------------------------------------------------
     def level_y(plan, side, index):
         shape = plan["shape"]
@@ -335,6 +321,8 @@ def stack_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, ca
         flip = plan["row"]["flip"]
         return (-plan["top"], -plan["bottom"]) if flip else (plan["bottom"], plan["top"])
 
+    # Facing outermost levels that share a net are merged into one level,
+    # which saves a track pitch between the rows.
     for number, plan in enumerate(plans):
         low, high = ends(plan)
         if not number:
@@ -397,7 +385,7 @@ def stack_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, ca
                 for net in level:
                     track_of[(side, net)] = local(level_y(plan, side, index))
 
-        # diffusion, source and drain columns
+        # diffusion and contacts
         strip = box(x0 - shape["pad"] / 2, 0, x0 + (fingers * pitch) + shape["pad"] / 2, w)
         active = db.Region((strip if not flip else box(strip.left, -w, strip.right, 0)).moved(0, base)
                            .to_itype(layout.dbu))
@@ -424,7 +412,7 @@ def stack_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, ca
             put("Metal1", x - column / 2, y - via / 2 - via_cap, x + column / 2, shape["contact_top"] + endcap)
             vias.append((x, base + (-y if flip else y), net))
 
-        # gates, poly heads, bars and gate columns
+        # gates, heads and bars
         for index, kind in enumerate(kinds):
             left, head_left, x = plan["gate_x"](index)
             if index in plan["heads"]:
@@ -458,8 +446,8 @@ def stack_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, ca
     # -------------------------------------------------------------------------
     # Via1 and Metal2 tracks
     # -------------------------------------------------------------------------
-    # Vias of one net that land close together on a shared level are joined
-    # on Metal1, and only the first of a too close pair is kept.
+    # Vias of one net that land close together on a level are joined on
+    # Metal1, and only the first of a too close pair is kept.
     kept = []
     by_level = {}
     for x, y, net in vias:
@@ -479,6 +467,7 @@ def stack_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, ca
     for x, y, _ in kept:
         draw(cell, tech, "Via1", box(x - via / 2, y - via / 2, x + via / 2, y + via / 2))
 
+    # track spans
     tracks = {}
     for x, y, net in vias:
         key = (round(y, 4), net)
@@ -491,15 +480,14 @@ def stack_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, ca
         return all(other_net == net or other_y != y or high + space <= other[0] or other[1] + space <= low
                    for (other_y, other_net), other in spans.items())
 
-    # jumpers for nets with several levels
+    # Metal3 jumpers
     jumper = max(rule("Mn_a"), rule("Vn_a") + 2 * rule("Vn_c"))
     cap = rule("Vn_a") / 2 + rule("Vn_c1")
     jumpers, metal3, linked = [], [], {}
     levels_of = {}
     for y, net in spans:
         levels_of.setdefault(net, []).append(y)
-    # Each pair of neighbouring tracks of a net gets its own jumper, placed
-    # where the two tracks need the least stretching.
+    # one jumper per level pair
     for net, ys in levels_of.items():
         ys = sorted(ys)
         for low_y, high_y in zip(ys, ys[1:]):
@@ -546,6 +534,7 @@ def stack_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, ca
         draw(cell, tech, "Metal2", pin)
         pins.setdefault(net, []).append(pin)
 
+    # n-well
     if device == "pmos":
         well = actives[0]
         for active in actives[1:]:
@@ -562,10 +551,8 @@ def stack_rows(layout, name, device, rows, off_net, outer, bulk, ports, tech, ca
 
 def mos_row(layout, name, device, w, l, gates, diffusions, dummies=1, off_net=None, outer=None, bulk=None,
             bars=(), flip=False, order=(), tech=None):
-    """One row of fingers on continuous diffusion; finger i lies between
-    diffusions[i] and diffusions[i + 1]. Each end dummy lies between the end
-    diffusion and an outer diffusion on outer, with its gate on off_net,
-    the device's supply."""
+    """One row on continuous diffusion, finger i between diffusions[i] and
+    diffusions[i + 1], with end dummies on outer."""
     tech = tech or default_tech()
     check_size("mos_row", tech, device, w, l)
     check_dummies("mos_row", dummies)
@@ -588,9 +575,7 @@ def mos_row(layout, name, device, w, l, gates, diffusions, dummies=1, off_net=No
 
 
 def mos_stack(layout, name, device, rows, off_net=None, outer=None, bulk=None, tech=None):
-    """Rows of their own finger sizes, stacked upwards. Each row gives every
-    finger, None for a dummy gated by off_net, and must begin and end with
-    a dummy whose outer diffusion is outer."""
+    """Rows of their own finger sizes, each starting and ending on a dummy."""
     tech = tech or default_tech()
     caller = "mos_stack"
     if not isinstance(rows, (list, tuple)) or not rows:
@@ -641,8 +626,7 @@ def matched(caller, layout, name, device, w, l, counts, gate_of, source, rows, d
 def current_mirror(layout, name, device, w, l, ratio=(1, 5), fingers_per_unit=1, input="in",
                    output="out", source=None, dummies=1, off_net=None, outer=None, bulk=None, rows=None,
                    drain_ends=False, tech=None):
-    """Diode-connected input and an output in common centroid; ratio is
-    (input units, output units) of fingers_per_unit fingers each."""
+    """Diode input and output in common centroid, ratio in units."""
     tech = tech or default_tech()
     caller = "current_mirror"
     check_size(caller, tech, device, w, l)
@@ -670,8 +654,7 @@ def current_mirror(layout, name, device, w, l, ratio=(1, 5), fingers_per_unit=1,
 def differential_pair(layout, name, device, w, l, fingers, style="ABBA", gates=("inp", "inn"),
                       drains=("da", "db"), source="tail", dummies=1, off_net=None, outer=None, bulk=None,
                       drain_ends=False, flip=False, tech=None):
-    """Two matched devices on a common source; fingers per device in total,
-    ABBA in one row or cross-coupled in two rows."""
+    """Matched pair on a common source, ABBA or cross-coupled."""
     tech = tech or default_tech()
     caller = "differential_pair"
     check_size(caller, tech, device, w, l)

@@ -33,6 +33,9 @@ class Tech:
         if not root:
             raise TechError("no kit root: pass pdk_root or set PDK_ROOT")
         self.kit = Path(root) / KIT
+        if not self.kit.is_dir():
+            raise TechError(f"PDK_ROOT={root} holds no {KIT} kit ({self.kit} is missing); "
+                            f"set PDK_ROOT to the folder that holds {KIT}")
         self.layer_file = self.kit / LAYER_FILE
         self.rule_file = self.kit / RULE_FILE
         self.layers = self._read_layers(self.layer_file)

@@ -54,6 +54,8 @@ def compare(schematic, extracted, bounds=BOUNDS, reported=REPORTED):
 
 
 def check(corner_name, sizes=SIZES, wiring=WIRING, extracted=EXTRACTED, output=OUTPUT):
+    # a run that fails leaves no verdict of an earlier one behind
+    (Path(output) / "agreement.json").unlink(missing_ok=True)
     corners = load_corners()
     if corner_name not in corners:
         raise SizingError(f"unknown corner {corner_name}")
@@ -68,6 +70,14 @@ def check(corner_name, sizes=SIZES, wiring=WIRING, extracted=EXTRACTED, output=O
     return rows
 
 
+def load(figure, count):
+    """The output load of the run that printed a figure's count-th value; a
+    bench of one run prints every value at its load."""
+    bench = figure.split(".")[0]
+    loads = [params.get("cload", "100f") for name, params in RUNS if name == bench]
+    return loads[min(count, len(loads) - 1)]
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python -m sizing.agreement")
     parser.add_argument("--corner", default="slow")
@@ -78,11 +88,13 @@ def main(argv):
         print(f"agreement: {error}", file=sys.stderr)
         return 1
     failed = False
+    seen = {}
     for figure, first, second, gap, tolerance, within in rows:
         verdict = "" if within is None else ("within" if within else "OUTSIDE")
         limit = "" if tolerance is None else f"{tolerance:g}"
-        print(f"{figure:22s} schematic {first:10.4g} extracted {second:10.4g} difference {gap:+9.4g} "
-              f"{limit:>6s} {verdict}")
+        count = seen[figure] = seen.get(figure, -1) + 1
+        print(f"{figure:22s} {load(figure, count):>5s} schematic {first:10.4g} extracted {second:10.4g} "
+              f"difference {gap:+9.4g} {limit:>6s} {verdict}")
         failed |= within is False
     print(f"agreement at {args.corner}: {'FAIL' if failed else 'PASS'}")
     return 1 if failed else 0

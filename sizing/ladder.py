@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# ladder.py      C0 and unit of the trim array from a measured code ladder
+# ladder.py      trim array C0 and unit from a code ladder
 # -----------------------------------------------------------------------------
 
 import argparse

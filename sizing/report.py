@@ -79,6 +79,13 @@ def hot_current(figures):
     return max(figures["hot"]["ac.idd_ua"]) + costs.IBIAS_HOT + costs.SHARE_HOT
 
 
+def stale(path, sources):
+    """Refuse a result older than any file that it was made from."""
+    for source in sources:
+        if Path(source).is_file() and Path(source).stat().st_mtime > Path(path).stat().st_mtime:
+            raise SizingError(f"{path} is older than {source}; make agreement again")
+
+
 def write(name, output):
     run = ROOT / "build" / "sizing" / name / "report.json"
     if not run.is_file():
@@ -88,6 +95,8 @@ def write(name, output):
     agreement_file = ROOT / "build" / "sizing" / "agreement" / "agreement.json"
     if not agreement_file.is_file():
         raise SizingError("no agreement run; make agreement first")
+    stale(agreement_file, (ROOT / "blocks" / "ota" / "sizes.toml", ROOT / "blocks" / "ota" / "wiring.csv",
+                           ROOT / "build" / "extracted" / "ota.spice"))
     agreement = json.loads(agreement_file.read_text())
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"

@@ -45,9 +45,18 @@ def measure(vector, base, corners, folder, wiring):
         return costs.FAILED, {}, {}, str(error)
 
 
+def expand(vector, settings):
+    """The whole vector of the space from the values of the searched variables."""
+    full = list(settings["start"])
+    for index, value in zip(settings["indices"], vector):
+        full[index] = value
+    return full
+
+
 def objective(vector):
     settings = _worker
     settings["count"] += 1
+    vector = expand(vector, settings)
     folder = settings["folder"] / f"run{settings['count']:05d}"
     total, report, results, error = measure(vector, settings["base"], settings["corners"], folder,
                                             settings["wiring"])
@@ -86,25 +95,39 @@ def names():
 # Search
 # -----------------------------------------------------------------------------
 
-def initial_population(start, size, seed):
+def initial_population(start, size, seed, bounds=None):
     """The start point and a Latin hypercube of the rest, fixed by the seed."""
-    low, high = np.array(space.bounds()).T
+    low, high = np.array(bounds or space.bounds()).T
     sample = qmc.LatinHypercube(d=len(low), seed=seed).random(size - 1)
     population = low + sample * (high - low)
     start = np.clip(np.array(start, dtype=float), low, high)
     return np.vstack([start, population])
 
 
-def plan(evaluations, popsize):
+def plan(evaluations, popsize, dimensions=None):
     """Population size and generations that spend at most the budget."""
-    dimensions = len(space.VARIABLES)
+    dimensions = dimensions or len(space.VARIABLES)
     size = max(5, popsize * dimensions)
     if evaluations < size:
         raise SizingError(f"a budget of {evaluations} evaluations is below one population of {size}")
     return size, evaluations // size - 1
 
 
-def search(evaluations, seed, workers, corner_names, name, popsize=1, sizes=SIZES, wiring=WIRING):
+def chosen_variables(names=None):
+    """Indices of the searched variables in the space, all of them by default."""
+    known = [variable.name for variable in space.VARIABLES]
+    if not names:
+        return list(range(len(known)))
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise SizingError(f"no sizing variable {', '.join(unknown)}")
+    return [known.index(name) for name in names]
+
+
+def search(evaluations, seed, workers, corner_names, name, popsize=1, sizes=SIZES, wiring=WIRING,
+           variables=None):
+    if shutil.which("ngspice") is None:
+        raise SizingError("ngspice is not on PATH, so no bench can run")
     corners = load_corners()
     unknown = [corner for corner in corner_names if corner not in corners]
     if unknown:
@@ -113,18 +136,21 @@ def search(evaluations, seed, workers, corner_names, name, popsize=1, sizes=SIZE
     output = OUTPUT / name
     shutil.rmtree(output, ignore_errors=True)
     output.mkdir(parents=True, exist_ok=True)
+    indices = chosen_variables(variables)
+    start = space.vector_of(base)
+    bounds = [space.bounds()[index] for index in indices]
     settings = dict(base=base, corners=[corners[corner] for corner in corner_names],
-                    wiring=read_table(wiring), output=str(output))
+                    wiring=read_table(wiring), output=str(output), start=start, indices=indices)
 
-    size, generations = plan(evaluations, popsize)
-    population = initial_population(space.vector_of(base), size, seed)
+    size, generations = plan(evaluations, popsize, len(indices))
+    population = initial_population([start[index] for index in indices], size, seed, bounds)
     started = time.time()
     manager = multiprocessing.Manager()
     slots = manager.Queue()
     for index in range(workers):
         slots.put(index)
     with multiprocessing.Pool(workers, initializer=start_worker, initargs=(slots, settings)) as pool:
-        result = differential_evolution(objective, space.bounds(), init=population, maxiter=generations,
+        result = differential_evolution(objective, bounds, init=population, maxiter=generations,
                                         seed=seed, polish=False, updating="deferred", workers=pool.map,
                                         tol=0, atol=0, mutation=(0.5, 0.9), recombination=0.7)
     wall = time.time() - started
@@ -132,7 +158,7 @@ def search(evaluations, seed, workers, corner_names, name, popsize=1, sizes=SIZE
     best = min((json.loads(path.read_text()) for path in output.glob("worker*/best.json")),
                key=lambda item: item["cost"], default=None)
     if best is None:
-        raise SizingError("no evaluation of the search could be measured")
+        raise SizingError(f"no evaluation of the search could be measured; the first failure: {first_error(output)}")
     chosen = space.apply(base, best["vector"])
     (output / "sizes.toml").write_text(space.dump(chosen))
     _, report = costs.cost(best["figures"])
@@ -143,6 +169,26 @@ def search(evaluations, seed, workers, corner_names, name, popsize=1, sizes=SIZE
     (output / "report.json").write_text(json.dumps(summary, indent=1))
     merge(output)
     return summary
+
+
+def first_error(output):
+    """The error message of the first failed evaluation that the workers recorded."""
+    for path in sorted(output.glob("worker*/evaluations.csv")):
+        with open(path, newline="") as handle:
+            for row in list(csv.reader(handle))[1:]:
+                if row and row[-1]:
+                    return row[-1]
+    return "none was recorded"
+
+
+def verdict(report, chosen=None):
+    """Names of the penalties whose limit, not its aim, the best point misses."""
+    missed = []
+    for penalty in chosen if chosen is not None else costs.penalties():
+        _, value, _ = report[penalty.name]
+        if (penalty.low is not None and value < penalty.low) or (penalty.high is not None and value > penalty.high):
+            missed.append(penalty.name)
+    return missed
 
 
 def merge(output):
@@ -167,18 +213,26 @@ def main(argv):
     parser.add_argument("--corners", default="typical,slow,fast,hot,cold,heavy")
     parser.add_argument("--name", default="ota")
     parser.add_argument("--wiring", default=str(WIRING), help="wiring table of the last extraction")
+    parser.add_argument("--variables", default="", help="comma list of the variables to search, all by default")
+    parser.add_argument("--verdict", action="store_true", help="fail unless the best point meets every limit")
     parser.add_argument("--write", action="store_true", help="copy the best sizes into blocks/ota/sizes.toml")
     args = parser.parse_args(argv[1:])
     try:
         summary = search(args.evaluations, args.seed, args.workers, args.corners.split(","), args.name,
-                         args.popsize, wiring=args.wiring)
-    except SizingError as error:
+                         args.popsize, wiring=args.wiring, variables=[name for name in args.variables.split(",") if name])
+    except (SizingError, DesignError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     print(f"sizing {args.name}: {summary['evaluations']} evaluations in {summary['wall_s']} s, "
           f"cost {summary['cost_ua']:.2f} uA")
     for name, (corner, value, miss) in summary["worst"].items():
         print(f"  {name:16s} {value:10.4g} at {corner:8s} shortfall {miss:.3f}")
+    if args.verdict:
+        missed = verdict({name: tuple(values) for name, values in summary["worst"].items()})
+        if missed:
+            print(f"sizing {args.name}: FAIL, the best point misses the limit of {', '.join(missed)}")
+            return 1
+        print(f"sizing {args.name}: PASS, the best point meets every limit at {', '.join(summary['corners'])}")
     if args.write:
         header = "\n".join(SIZES.read_text().splitlines()[:5])
         origin = (f"# Written by sizing.search, run {args.name}: seed {args.seed}, {summary['evaluations']} "

@@ -20,6 +20,17 @@ DEVICE = re.compile(r"^XM(\d+) (\S+) (\S+) (\S+) (\S+) (\S+) w=([\d.]+)u l=([\d.
 LENGTH = re.compile(r"^([\d.]+)u$")
 
 
+def require(tool):
+    """A tool that a test runs must be on PATH; a missing one fails, never skips."""
+    if shutil.which(tool) is None:
+        pytest.fail(f"{tool} is not on PATH", pytrace=False)
+
+
+@pytest.fixture
+def ngspice():
+    require("ngspice")
+
+
 @pytest.fixture
 def tech():
     return default_tech()

@@ -214,10 +214,10 @@ def test_resistor_ends_face_the_pair(built):
     ({"pair": {"units": {"diode": 1, "wide": 4}}}, "pair.wide has 4 fingers, which must be a multiple of 4 and at "
                                                    "least 8"),
     ({"out": {"fingers": 1, "units": {"diode": 3}}}, "out.diode has 3 fingers, which must be even"),
-    ({"pullup": {"l": 10.005}}, r"sizes group \[pullup\]: l = 10.005 um is above the maximum 10 um \(pmos_maxL\)"),
-    ({"mirror": {"w": 0.145}}, r"sizes group \[mirror\]: w = 0.145 um is below the minimum 0.15 um"),
+    ({"pullup": {"l": 10.005}}, r"\[pullup\]: l = 10.005 um is above the maximum 10 um \(pmos_maxL\)"),
+    ({"mirror": {"w": 0.145}}, r"\[mirror\]: w = 0.145 um is below the minimum 0.15 um \(nmos_minW\)"),
     ({"kick": {"device": "pmos"}}, r"sizes group \[kick\] has device = 'pmos', but the bias layout draws it as nmos"),
-    ({"resistor": {"segments": 0}}, "segments = 0 is below the minimum 1"),
+    ({"resistor": {"segments": 0}}, r"\[resistor\]: segments = 0 is not a whole number of at least 1"),
 ])
 def test_sizes_that_cannot_be_drawn_fail(tmp_path, change, message):
     path = drawable(tmp_path / "sizes.toml", **change)

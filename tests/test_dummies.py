@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_dummies.py      dummy gates of every block on the rail that holds them off
+# test_dummies.py      every dummy gate on the rail holding it off
 # -----------------------------------------------------------------------------
 
 from pathlib import Path

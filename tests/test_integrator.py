@@ -4,12 +4,12 @@
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import require
 from pohl.render import load_sizes, render
 from sizing.corners import header, load_corners, spiceinit
 
@@ -18,7 +18,7 @@ BUILD = ROOT / "build" / "netlist"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 CELLS = ["ota", "trimcap", "gallery_resistor_string_input", "bias", "gallery_resistor_string_bias"]
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+pytestmark = pytest.mark.usefixtures("ngspice")
 
 
 def integrator():
@@ -173,8 +173,7 @@ echo "rc_sweep_ns = $&rc_sweep_ns"
 
 def extracted():
     """The extracted integrator and load cell, as sign-off simulates them."""
-    if shutil.which("signoff") is None:
-        pytest.skip("signoff is not on PATH")
+    require("signoff")
     cells = ["integrator", "gallery_resistor_string_input"]
     result = subprocess.run(["signoff", "extract", "signoff/integrator.toml", *cells], cwd=ROOT,
                             capture_output=True, text=True, timeout=600)

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_ladder_sizing.py      C0 and unit of the trim array from a ladder
+# test_ladder_sizing.py      trim array C0 and unit from a code ladder
 # -----------------------------------------------------------------------------
 
 import pytest

@@ -250,7 +250,7 @@ def test_mirror_node_sits_against_the_input_pair():
     ({"bias": {"units": {"tail": 13}}}, "bias.tail has 13 fingers, which must be even"),
     ({"bias": {"units": {"sink": 7}}}, "bias.sink has 7 fingers, below the 8"),
     ({"mirror": {"units": {"diode": 3}}}, "mirror diode = 3 and out = 10 fingers cannot be centred"),
-    ({"steer": {"fingers": 0}}, r"sizes group \[steer\] fingers = 0 is not a whole number"),
+    ({"steer": {"fingers": 0}}, r"\[steer\]: fingers = 0 is not a whole number of at least 1"),
 ])
 def test_sizes_that_cannot_be_drawn_fail(tmp_path, change, message):
     path = sizes_file(tmp_path / "sizes.toml", **change)

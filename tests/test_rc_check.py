@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_rc_check.py      R times C from a flat netlist, against a hand sum
+# test_rc_check.py      rc_check on a flat netlist against a hand sum
 # -----------------------------------------------------------------------------
 
 import importlib.util

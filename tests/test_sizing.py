@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import math
+import os
 import tomllib
 from pathlib import Path
 
@@ -14,9 +15,9 @@ from sizing import cost as costs
 from sizing import report
 from sizing import space
 from sizing.corners import header, load_corners
-from sizing.agreement import compare
+from sizing.agreement import compare, load
 from sizing.errors import SizingError
-from sizing.evaluate import parse
+from sizing.evaluate import parse, with_bias
 from sizing.search import initial_population, measure, plan
 from sizing.wiring import annotate, extract_table, net_totals, read_table, write_table
 
@@ -218,7 +219,7 @@ def test_extract_refuses_a_cell_without_capacitors():
 # -----------------------------------------------------------------------------
 
 def test_header_names_the_corner_models(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "nokit"))
     corner = load_corners(CASES / "corners.toml")["cold"]
     text = header(corner, models="/kit")
     assert "/kit/models/cornerMOSlv.lib mos_ss" in text
@@ -292,3 +293,16 @@ def test_report_table_needs_a_corner():
 def test_report_needs_a_signoff_run(tmp_path):
     with pytest.raises(SizingError, match="no sign-off run"):
         report.signoff_figures(tmp_path)
+
+
+def test_the_bias_netlist_goes_into_a_fresh_folder(tmp_path):
+    cells = tmp_path / "ota.spice"
+    cells.write_text(".subckt ota a b\n.ends ota\n")
+    combined = with_bias(cells, tmp_path / "fresh" / "extracted")
+    text = combined.read_text()
+    assert ".subckt ota a b" in text and ".subckt bias " in text and ".subckt gallery_resistor_string_bias" in text
+
+
+def test_agreement_labels_each_value_with_its_load():
+    assert [load("cmloop.cm_pm_deg", count) for count in range(2)] == ["100f", "60f"]
+    assert [load("ac.gain_db", count) for count in range(2)] == ["100f", "100f"]

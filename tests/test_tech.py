@@ -43,7 +43,7 @@ def test_snap(tech):
 # -----------------------------------------------------------------------------
 
 def test_missing_root_fails(tmp_path):
-    with pytest.raises(TechError, match="layer file .*nokit.* is missing"):
+    with pytest.raises(TechError, match=r"PDK_ROOT=.*nokit holds no ihp-sg13g2 kit .*; set PDK_ROOT"):
         Tech(tmp_path / "nokit")
 
 

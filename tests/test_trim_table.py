@@ -19,7 +19,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 # a ladder as the extracted integrator gives it, in ns
 LADDER = [4.18, 4.464, 4.733, 5.02, 5.269, 5.558, 5.826, 6.115]
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+needs_ngspice = pytest.mark.usefixtures("ngspice")
 
 
 def load_generator():

@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -23,7 +22,7 @@ GDS = re.compile(r"^@n\.(\S+)\[gds\]\s*=\s*(\S+)\s*$")
 
 trimcap_layout = block_layout("trimcap")
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+needs_ngspice = pytest.mark.usefixtures("ngspice")
 
 
 def netlist(sizes_path=TRIMCAP / "sizes.toml"):

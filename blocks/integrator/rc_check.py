@@ -202,9 +202,10 @@ def main(argv):
     print(f"rc_check: measured {rc * 1e9:.3f} ns, {rc / (values['r'] * values['c']):.3f} times R C")
     ratio = total / rc
     if not LOWEST <= ratio <= HIGHEST:
-        print(f"rc_check: the terms sum to {ratio:.3f} of the measured RC, outside {LOWEST:g} to {HIGHEST:g}",
-              file=sys.stderr)
+        print(f"rc_check: FAIL, the terms sum to {ratio:.3f} of the measured RC, outside {LOWEST:g} to "
+              f"{HIGHEST:g}", file=sys.stderr)
         return 1
+    print(f"rc_check: PASS, the terms sum to {ratio:.3f} of the measured RC, inside {LOWEST:g} to {HIGHEST:g}")
     return 0
 
 

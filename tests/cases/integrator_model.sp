@@ -1,11 +1,11 @@
-* integrator_model.sp: behavioural integrator with known limits and switches
+* -----------------------------------------------------------------------------
+* integrator_model.sp      behavioural integrator with known limits and switches
 * -----------------------------------------------------------------------------
 * Stands in for the integrator in the bench tests only. The OTA is a current
 * gm * (sb - sa) into each output, limited by tanh to iup where outp rises
 * and idown where it falls, into ro; rst high turns it off. The resets are
 * ideal switches of rout and rsum, and the arrays one capacitor cap each.
 * The input resistor cell is a plain resistor.
-* -----------------------------------------------------------------------------
 .subckt integrator inp inn outp outn vcm ibias b1 b2 b3 rst vdd vss
 + gm=1m ro=20k iup=10u idown=10u cap=100f rin=50k rout=20k rsum=20k
 Rina   inp    sa     {rin}

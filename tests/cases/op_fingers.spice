@@ -1,4 +1,5 @@
-* op_fingers.spice: OTA stand-in with known finger counts for the op bench
+* -----------------------------------------------------------------------------
+* op_fingers.spice      OTA stand-in with known finger counts
 * -----------------------------------------------------------------------------
 * Stands in for the OTA in the op bench tests only. Each pair of classes that
 * the bench divides is a mirror whose fingers share one gate, source and drain
@@ -8,7 +9,6 @@
 * cs load 2 fingers to 1 of cv. Some fingers have drain and source swapped,
 * as extraction writes them, and dummies and cascodes touch the same nets
 * without belonging to a class.
-* -----------------------------------------------------------------------------
 .subckt ota inp inn outp outn sense_p sense_n vcm ibias vdd vss
 
 * nets that op.sp reads

@@ -1,9 +1,9 @@
-* op_uncascoded.spice: the op bench stand-in without diode-side devices
+* -----------------------------------------------------------------------------
+* op_uncascoded.spice      op bench stand-in without diode-side devices
 * -----------------------------------------------------------------------------
 * The stand-in of op_fingers.spice with the diode fingers of both sides
 * removed, as an OTA without diode-side cascodes is netlisted, so the classes
 * mirror_diode_a and mirror_diode_b are empty.
-* -----------------------------------------------------------------------------
 .subckt ota inp inn outp outn sense_p sense_n vcm ibias vdd vss
 
 * nets that op.sp reads

@@ -1,4 +1,5 @@
-* ota_model.sp: behavioural OTA with a known gain, poles and output current
+* -----------------------------------------------------------------------------
+* ota_model.sp      behavioural OTA with known gain, poles and current
 * -----------------------------------------------------------------------------
 * Stands in for the OTA in the bench tests only. Each output gets a current
 * gm_side * v(x), limited by tanh to iup when it rises and idown when it falls,
@@ -6,7 +7,6 @@
 * common-mode path pulls both outputs by gcm times the sensed common mode,
 * through node y with its pole at pcm. The mirror nodes d1a and d1b carry
 * half of v(x) each, in opposite sign, so the mirror pole is p2.
-* -----------------------------------------------------------------------------
 .subckt ota inp inn outp outn sense_p sense_n vcm ibias vdd vss
 + gm_side=0.5m ro=200k iup=1 idown=1 p2=1e9 rsupply=1e12 gcm=0 pcm=1e9
 Gx     0      x      inp    inn    1

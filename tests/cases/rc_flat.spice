@@ -1,4 +1,7 @@
-* flat integrator excerpt for rc_check: two rppd segments and the side A array
+* -----------------------------------------------------------------------------
+* rc_flat.spice      flat integrator excerpt for rc_check
+* -----------------------------------------------------------------------------
+* Two rppd segments and the side A array.
 .subckt integrator inp inn outp outn vcm ibias b1 b2 b3 rst vdd vss
 XR0 vss vss vss rppd w=2u l=30u
 XR1 inp xra_n1 vss rppd w=2u l=30u

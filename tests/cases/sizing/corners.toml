@@ -1,4 +1,7 @@
-# two corners for the header tests
+# -----------------------------------------------------------------------------
+# corners.toml      two corners for the header tests
+# -----------------------------------------------------------------------------
+
 [[corner]]
 name    = "typical"
 process = "tt"

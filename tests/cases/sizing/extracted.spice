@@ -1,4 +1,6 @@
-* small extracted cell for the wiring table tests
+* -----------------------------------------------------------------------------
+* extracted.spice      small extracted cell for the wiring table tests
+* -----------------------------------------------------------------------------
 .subckt ota a b c vdd vss
 X0 b a vss vss sg13_lv_nmos w=1u l=0.3u
 X1 c b vdd vdd sg13_lv_pmos w=1u l=0.13u

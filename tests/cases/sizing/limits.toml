@@ -1,4 +1,7 @@
-# small specification for the cost tests
+# -----------------------------------------------------------------------------
+# limits.toml      small specification for the cost tests
+# -----------------------------------------------------------------------------
+
 kind = "analog"
 
 [[spec]]
