@@ -24,16 +24,61 @@ integrators' `ibias`, with its start-up and power-down, in `blocks/bias/`.
 
 Two commands do all of the set-up on a fresh machine, from the project's root:
 
-    make          # builds every layout and netlist from source into build/
-    make test     # builds, then runs the unit tests (pytest)
+    make          # makes the Python environment where it is missing, then builds every layout and netlist into build/
+    make test     # builds, then runs the unit tests and the short sizing, agreement and RC checks
 
-`make` needs a Python 3.11 or newer with `klayout`, `numpy` and `scipy`, given
-as `PYTHON=...` or through `$PYTHON_EXE`. `make test` also needs `pytest`, and
-runs a short sizing run at one corner, the agreement of the OTA schematic
-with its extraction, and `make rc-check`, which sums the terms of the
-integrator's in-band RC from its extracted elements and checks the sum
-against the measured RC, after the unit tests. `pip install -e '.[test]'` installs
-the packages.
+`make` picks its Python as listed below and prints it once at its start.
+
+| Given | Python used |
+|---|---|
+| `PYTHON=...` on the command line or in the environment | that Python |
+| an active virtual environment (`VIRTUAL_ENV`) | its `python` |
+| neither | `build/venv/bin/python`, which `make` makes where it is missing |
+
+The environment `build/venv` is made from `PYTHON_EXE`, or `python3` where
+`PYTHON_EXE` is not set, with `--system-site-packages`, and takes the
+packages of `pyproject.toml` from PyPI (`pip install -e '.[test]'`). The base
+Python must be 3.11 or newer and hold `klayout` and `numpy`, as the kit's
+KLayout Python does; a Python that lacks either ends in one line that says
+so and how to give another. `make clean` removes `build/` and the
+environment with it, and the next `make` makes it again. `PDK_ROOT` must
+name the folder that holds `ihp-sg13g2`.
+
+What each target needs beyond that Python is listed below.
+
+| Target | Needs |
+|---|---|
+| `make`, `make doc` | `klayout` and `numpy` in Python, `PDK_ROOT` |
+| `make test` | the above, `pytest`, `scipy`, `ngspice` and `signoff` on `PATH` |
+| `make size`, `make size-check`, `python -m sizing.bias` | `scipy` and `ngspice` |
+| `make agreement`, `make wiring`, `make rc-check`, `make trim-table`, `make coefficients`, `make phase-study`, `make startup` | `ngspice` and `signoff` |
+
+A bad size or a kit root without the kit ends in one line that names the
+file, the group, the key and the rule, and leaves no output behind. A
+failed recipe leaves no target that a later `make` would trust, and a second
+`make` with nothing changed does nothing.
+
+The results land as listed below.
+
+| Path | Contents |
+|---|---|
+| `build/gds/`, `build/netlist/` | layouts and rendered netlists of every cell |
+| `build/sizing/check/report.json` | the short search of `make size-check` |
+| `build/sizing/agreement/agreement.json` | the schematic against the extraction of `make agreement` |
+| `build/extracted/` | netlists of `signoff extract` |
+| `build/signoff/integrator/` | the sign-off run: `report.json`, `spec/table.md`, each bench's runs |
+| `doc/` | datasheets, with the tables that `make doc` writes from the last sign-off run |
+
+The times below were measured by `.ci/run` on a clean clone of commit
+`ba5e1bc`, held to two cores with an empty HOME, on a machine shared with
+other work.
+
+| Step | Time |
+|---|---|
+| `make`, the environment included | 23 s |
+| `make test` | 502 s |
+| `signoff run signoff/integrator.toml` | 1196 s |
+| the whole of `.ci/run` | 1721 s |
 
 ## 2 Tools
 
@@ -50,9 +95,11 @@ Sign-off is `signoff run signoff/integrator.toml`, which judges what `make`
 has built. Only a run whose last line is `SIGNOFF PASS` is signed off. Items
 that are not met yet are listed in `signoff/pending` with their reasons.
 
-`.ci/run` installs what it needs, runs `make test`, prints `signoff/pending`,
-runs `signoff run signoff/integrator.toml` and fails when sign-off fails. It
-prints the time of each stage. After a sign-off run, `make doc` writes the
+`.ci/run` installs what it needs, runs `make` and `make test`, prints
+`signoff/pending`, runs `signoff run signoff/integrator.toml` and fails when
+sign-off fails. It prints the time of each stage. The planted faults of
+sign-off run `make` in copies of the project, so `.ci/run` gives them the
+environment's Python as `PYTHON`. After a sign-off run, `make doc` writes the
 tables and the layout pictures of the OTA, trim array and integrator
 datasheets in `doc/`. After a change to the integrator, `make trim-table`
 writes a new trim-code table from the ladder of the extracted integrator at
