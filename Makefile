@@ -27,11 +27,12 @@ OTA_VIEWS        := $(BUILD)/netlist/ota.spice $(BUILD)/gds/ota.gds
 TRIMCAP_VIEWS    := $(BUILD)/netlist/trimcap.spice $(BUILD)/gds/trimcap.gds
 INTEGRATOR_VIEWS := $(BUILD)/netlist/integrator.spice $(BUILD)/gds/integrator.gds
 BIAS_VIEWS       := $(BUILD)/netlist/bias.spice $(BUILD)/gds/bias.gds
+QUAD_VIEWS       := $(BUILD)/netlist/integrator_quad.spice $(BUILD)/gds/integrator_quad.gds
 TRIM_SCRIPT      := $(BUILD)/trim/table.ctl
 
-.PHONY: all gallery ota trimcap integrator bias startup trim-script trim-table rc-check coefficients phase-study test clean missing-guard-ring doc characterise wiring agreement size size-check
+.PHONY: all gallery ota trimcap integrator bias integrator_quad matching missing-dummy kit-lvs startup trim-script trim-table rc-check coefficients phase-study test clean missing-guard-ring doc characterise wiring agreement size size-check
 
-all: gallery ota trimcap integrator bias trim-script
+all: gallery ota trimcap integrator bias integrator_quad trim-script
 
 # -----------------------------------------------------------------------------
 # Python environment
@@ -48,7 +49,8 @@ gallery: $(GALLERY)
 
 $(GALLERY): $(SOURCES) blocks/ota/layout.py blocks/ota/sizes.toml blocks/trimcap/sizes.toml \
 		blocks/bias/layout.py blocks/bias/sizes.toml | $(ENVIRONMENT)
-	$(PYTHON) -m pohl.gallery build
+	$(PYTHON) -m pohl.gallery build --block blocks/ota/layout.py blocks/ota/sizes.toml \
+	    --block blocks/bias/layout.py blocks/bias/sizes.toml
 	touch $@
 
 # -----------------------------------------------------------------------------
@@ -96,6 +98,28 @@ $(BUILD)/netlist/bias.spice: blocks/bias/bias.spice blocks/bias/sizes.toml $(SOU
 
 $(BUILD)/gds/bias.gds: blocks/bias/layout.py blocks/bias/sizes.toml $(SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) blocks/bias/layout.py blocks/bias/sizes.toml $@
+
+# -----------------------------------------------------------------------------
+# Four integrators and their bias
+# -----------------------------------------------------------------------------
+integrator_quad: $(QUAD_VIEWS)
+
+$(BUILD)/netlist/integrator_quad.spice: blocks/integrator_quad/integrator_quad.spice \
+		blocks/integrator_quad/sizes.toml $(SOURCES) | $(ENVIRONMENT)
+	$(PYTHON) -m pohl.render blocks/integrator_quad/integrator_quad.spice blocks/integrator_quad/sizes.toml $@
+
+$(BUILD)/gds/integrator_quad.gds: blocks/integrator_quad/layout.py blocks/integrator_quad/sizes.toml \
+		$(BUILD)/gds/integrator.gds $(BUILD)/gds/bias.gds $(SOURCES) | $(ENVIRONMENT)
+	$(PYTHON) blocks/integrator_quad/layout.py blocks/integrator_quad/sizes.toml $@
+
+# The kit's own KLayout LVS deck on the four-integrator cell, outside CI
+KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+
+kit-lvs: $(QUAD_VIEWS) | $(ENVIRONMENT)
+	$(PYTHON) -m pohl.cdl integrator_quad $(BUILD)/netlist $(BUILD)/kit_lvs/integrator_quad.cdl
+	$(BASE_PYTHON) $(KIT_LVS) --layout=$(BUILD)/gds/integrator_quad.gds \
+	    --netlist=$(BUILD)/kit_lvs/integrator_quad.cdl --topcell=integrator_quad \
+	    --run_dir=$(BUILD)/kit_lvs/run --run_mode=deep
 
 # Start-up waveform of the extracted block at cold, for its datasheet
 $(BUILD)/extracted/bias.spice: $(BIAS_VIEWS)
@@ -150,7 +174,12 @@ phase-study: $(BUILD)/extracted/integrator.spice $(BUILD)/extracted/gallery_resi
 # -----------------------------------------------------------------------------
 test: all | $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) size-check agreement rc-check
+	$(MAKE) matching size-check agreement rc-check
+
+# Dummies and guard rings of every built cell. It does not depend on all, so
+# that the missing_dummy fault's damaged GDS is judged, not rebuilt.
+matching: | $(ENVIRONMENT)
+	$(PYTHON) -m pohl.matching --every ota trimcap integrator bias integrator_quad
 
 clean:
 	rm -rf $(BUILD)
@@ -161,11 +190,15 @@ clean:
 missing-guard-ring: | $(ENVIRONMENT)
 	$(PYTHON) tests/faults/missing_guard_ring.py $(BUILD)/gds/ota.gds
 
+missing-dummy: | $(ENVIRONMENT)
+	$(PYTHON) tests/faults/missing_dummy.py $(BUILD)/gds/ota.gds
+
 # -----------------------------------------------------------------------------
 # Datasheet tables and layout picture, from the last sign-off run
 # -----------------------------------------------------------------------------
 doc: | $(ENVIRONMENT)
 	$(PYTHON) doc/figures.py
+	$(PYTHON) doc/shared_code.py
 
 # gm/Id and fT of the lv devices, for the characterisation report
 characterise: | $(ENVIRONMENT)

@@ -463,3 +463,44 @@ drew 12.3 uA at ``typical`` half way through a 0.5 us pulse. The inverted
 ``pd`` now pulls the pair's and the outputs' gates to ``vdd`` as well, and
 the held current is 0.7 uA to 1.9 uA with one integrator (bias datasheet,
 section 4).
+
+
+10 Findings of the Four-Integrator Cell
+=======================================
+
+Four findings came up while ``integrator_quad`` and the matching check were
+built. Each names the run that shows it.
+
+The locked row ``supply_current`` is judged on the cell ``integrator``, so
+sign-off cannot take it from a bench of ``integrator_quad``, and the four
+integrators share one ``vdd`` in the extracted cell, so no bench can read
+each one's own current there. The ``supply`` bench stays on one extracted
+integrator with the bias block and judges the locked row. A project row,
+``quad_supply_current``, judges a quarter of the whole cell's current in
+the ``quadsupply`` bench, 66.8 uA at ``cold`` to 125.5 uA at ``hot`` in the
+sign-off run of the cell's commit. The per-integrator figure stays open as
+pending row ``pohl:miss:quad_supply_each``.
+
+The kit's KLayout LVS deck does not match subcircuit calls of kit devices.
+The first run of the deck on ``integrator_quad``, with the netlist that
+sign-off reads (``X`` calls of the kit's models), failed. The deck needs
+the devices as CDL cards (``M``, ``C`` and ``R`` with the kit's model
+names), with the dummies kept as devices. ``python -m pohl.cdl`` writes the
+rendered schematics in that form, and the second run reported that the
+netlists match. The deck is run outside CI.
+
+Sign-off's LVS drops a dummy whose terminals are all shorted, so a finger
+deleted from a matched row passes it. The matching check
+(``python -m pohl.matching``, run by ``make test`` on every built cell)
+reads the GDS and the rendered netlist and fails where an end finger of a
+matched row is not a dummy on its rail, where the finger counts differ or
+where a matched group lacks its guard ring. The ``missing_dummy`` fault
+deletes one dummy finger of the OTA's mirror-node row and is caught by it.
+
+One trim code serves the four integrators only if it is looked up from the
+mean of their four ratios. Over the 40 mismatch samples of the ``trim``
+bench a code taken from one integrator puts another one up to 6.0 % off
+5 ns, and the mean of four keeps every member within 3.2 %
+(``doc/shared_code.py``, four-integrator datasheet, section 2). No bench
+yet calibrates the four together, which stays open as pending row
+``pohl:miss:shared_code``.

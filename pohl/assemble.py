@@ -2,6 +2,7 @@
 # assemble.py      placing ringed groups, routing, writing blocks
 # -----------------------------------------------------------------------------
 
+import importlib.util
 import itertools
 import sys
 from dataclasses import dataclass, field
@@ -460,6 +461,17 @@ def label_ports(cell, tech, router, ports):
         layer, shape = router.drawn[port][0]
         label(cell, tech, layer, port, shape.center())
     return cell
+
+
+def load_block(path):
+    """A block's layout module, loaded from its file."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"no block layout file {path}")
+    spec = importlib.util.spec_from_file_location(f"{path.parent.name}_layout", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def write_block(draw_block, sizes_path, output):

@@ -2,12 +2,12 @@
 # gallery.py      every primitive alone inside its guard ring
 # -----------------------------------------------------------------------------
 
-import importlib.util
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from pohl.assemble import load_block
 from pohl.capacitor import capacitor_array, smallest_unit
 from pohl.errors import DesignError
 from pohl.mos import current_mirror, differential_pair, limits, mos_row, mos_stack
@@ -19,7 +19,6 @@ from pohl.route import box, draw, label, via_stack, wire
 from pohl.tech import default_tech
 
 ROOT = Path(__file__).resolve().parents[1]
-OTA = ROOT / "blocks" / "ota"
 MARGIN = 1.0        # um between a primitive's extent and its ring
 RING_GAP = 0.3      # um, the least gap that the ring cells try
 STUB = 0.7          # um of Metal2 beyond the primitive, to reach the ring strap on Metal3
@@ -34,39 +33,10 @@ INPUT_W         = 2.0       # um
 INPUT_SEGMENTS  = 12
 INPUT_SEGMENT_L = 31.975    # um
 
-# OTA groups drawn alone, by the OTA's own builders
-OTA_CELLS = {
-    "gallery_mos_stack_mirror_node": "mirror",
-    "gallery_mos_stack_input_pair": "input",
-    "gallery_mos_row_ncascode": "ncas_a",
-    "gallery_mos_stack_steer": "steer",
-    "gallery_mos_stack_bias": "bias",
-    "gallery_mos_row_cmfb_pair": "cmfb",
-    "gallery_mos_stack_cmfb_load": "pcmfb",
-    "gallery_mos_stack_pbias": "pbias",
-    "gallery_mos_stack_nbias": "nbias",
-}
-
-# bias reference groups, by the bias block's own builders
-BIAS_CELLS = {
-    "gallery_mos_stack_bias_pair": "pair",
-    "gallery_mos_stack_bias_mirror": "mirror",
-    "gallery_mos_stack_bias_out": "out",
-    "gallery_mos_stack_bias_control": "control",
-}
-
 
 def smallest(tech, device):
     (min_w, _), _, (min_l, _), _ = limits(tech, device)
     return min_w, min_l
-
-
-def block_layout(name):
-    """A block's layout module, which holds the builders of its groups."""
-    spec = importlib.util.spec_from_file_location(f"{name}_layout", ROOT / "blocks" / name / "layout.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 # -----------------------------------------------------------------------------
@@ -104,9 +74,9 @@ def resistor_string_bias(layout, name, tech, sizes=None):
     return resistor_string(layout, name, entry["w"], entry["l"], entry["segments"], tech=tech)
 
 
-def ota_cell(module, sizes, tech, group):
-    tap, builder = module.BUILDERS[group]
-
+def group_cell(tap, builder, tech, sizes):
+    """A table entry for a block's group, drawn alone by the block's own
+    builder(layout, tech, sizes)."""
     def build(layout, name):
         primitive = builder(layout, tech, sizes)
         primitive.cell.name = name
@@ -114,7 +84,7 @@ def ota_cell(module, sizes, tech, group):
     return ("pmos" if tap == "ntap" else "nmos"), build
 
 
-def cells(tech, sizes_path=OTA / "sizes.toml"):
+def cells(tech):
     """Gallery cell name -> (device, builder(layout, name)[, gap to the ring in um])."""
     n_w, n_l = smallest(tech, "nmos")
     table = {
@@ -133,9 +103,6 @@ def cells(tech, sizes_path=OTA / "sizes.toml"):
         "gallery_guard_ring_ntap": ("pmos", lambda layout, name: mos_row_min(layout, name, tech, "pmos"),
                                     RING_GAP),
     }
-    module, sizes = block_layout("ota"), load_sizes(sizes_path)
-    for name, group in OTA_CELLS.items():
-        table[name] = ota_cell(module, sizes, tech, group)
 
     # A MIM array needs no well; its dummies tie to the ring's vss.
     table["gallery_capacitor_array_min"] = ("nmos", lambda layout, name: capacitor_array(
@@ -148,10 +115,16 @@ def cells(tech, sizes_path=OTA / "sizes.toml"):
     table["gallery_resistor_string_min"] = ("nmos", lambda layout, name: resistor_string_min(layout, name, tech))
     table["gallery_resistor_string_input"] = ("nmos", lambda layout, name: resistor_string_input(layout, name, tech))
     table["gallery_resistor_string_bias"] = ("nmos", lambda layout, name: resistor_string_bias(layout, name, tech))
-    module, sizes = block_layout("bias"), load_sizes(BIAS / "sizes.toml")
-    for name, group in BIAS_CELLS.items():
-        table[name] = ota_cell(module, sizes, tech, group)
     return table
+
+
+def block_cells(layout_path, sizes_path, tech):
+    """The group cells of a block, from the gallery_cells(tech, sizes) of
+    its layout module."""
+    module = load_block(layout_path)
+    if not callable(getattr(module, "gallery_cells", None)):
+        raise DesignError(f"{layout_path} has no gallery_cells(tech, sizes)")
+    return module.gallery_cells(tech, load_sizes(sizes_path))
 
 
 def draw_cell(name, tech=None, entry=None):
@@ -197,12 +170,21 @@ def build_cell(name, tech=None, entry=None):
     return layout, spice
 
 
-def build(root=".", names=None, tech=None):
+def build(root=".", names=None, tech=None, blocks=()):
+    """Write the gallery cells, with the group cells of each block given as
+    (layout file, sizes file)."""
     tech = tech or default_tech()
+    table = cells(tech)
+    for layout_path, sizes_path in blocks:
+        entries = block_cells(layout_path, sizes_path, tech)
+        clash = sorted(set(entries) & set(table))
+        if clash:
+            raise DesignError(f"gallery: {layout_path} draws {', '.join(clash)}, which the gallery has already")
+        table.update(entries)
+
     root = Path(root)
     (root / "gds").mkdir(parents=True, exist_ok=True)
     (root / "netlist").mkdir(parents=True, exist_ok=True)
-    table = cells(tech)
     for name in names or table:
         if name not in table:
             raise DesignError(f"gallery: no cell {name}")
@@ -212,12 +194,31 @@ def build(root=".", names=None, tech=None):
         print(f"{name}: {root / 'gds' / name}.gds, {root / 'netlist' / name}.spice")
 
 
+def arguments(words):
+    """Cell names and (layout, sizes) pairs of the --block options, or None."""
+    names, blocks = [], []
+    words = list(words)
+    while words:
+        word = words.pop(0)
+        if word == "--block":
+            if len(words) < 2 or any(path.startswith("-") for path in words[:2]):
+                return None
+            blocks.append((words.pop(0), words.pop(0)))
+        elif word.startswith("-"):
+            return None
+        else:
+            names.append(word)
+    return names, blocks
+
+
 def main(argv):
-    if len(argv) < 2 or argv[1] != "build":
-        print("usage: python -m pohl.gallery build [CELL ...]", file=sys.stderr)
+    parsed = arguments(argv[2:]) if len(argv) >= 2 and argv[1] == "build" else None
+    if parsed is None:
+        print("usage: python -m pohl.gallery build [--block LAYOUT_PY SIZES_TOML ...] [CELL ...]", file=sys.stderr)
         return 2
+    names, blocks = parsed
     try:
-        build("build", argv[2:] or None)
+        build("build", names or None, blocks=blocks)
     except DesignError as error:
         print(f"gallery: {error}", file=sys.stderr)
         return 1

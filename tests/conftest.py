@@ -12,12 +12,19 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from pohl.assemble import load_block
 from pohl.tech import KIT, LAYER_FILE, RULE_FILE, default_tech
 from sizing.space import dump
 
 CASES = Path(__file__).parent / "cases"
+BLOCKS = Path(__file__).resolve().parents[1] / "blocks"
 DEVICE = re.compile(r"^XM(\d+) (\S+) (\S+) (\S+) (\S+) (\S+) w=([\d.]+)u l=([\d.]+)u ng=1$")
 LENGTH = re.compile(r"^([\d.]+)u$")
+
+
+def block_layout(name):
+    """The layout module of a block under blocks/."""
+    return load_block(BLOCKS / name / "layout.py")
 
 
 def require(tool):

@@ -2,6 +2,7 @@
 # test_dummies.py      every dummy gate on the rail holding it off
 # -----------------------------------------------------------------------------
 
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -9,7 +10,10 @@ import pytest
 from pohl.render import load_sizes, render
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = sorted(path.parent.name for path in (ROOT / "blocks").glob("*/sizes.toml"))
+# blocks that draw transistors of their own, not only child cells
+BLOCKS = sorted(path.parent.name for path in (ROOT / "blocks").glob("*/sizes.toml")
+                if any(entry.get("device") in ("nmos", "pmos")
+                       for entry in tomllib.loads(path.read_text()).values() if isinstance(entry, dict)))
 RAIL = {"sg13_lv_nmos": "vss", "sg13_lv_pmos": "vdd"}
 
 

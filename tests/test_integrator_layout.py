@@ -9,9 +9,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import drawn_fingers, finger_counts, port_labels, write_sizes
+from conftest import block_layout, drawn_fingers, finger_counts, port_labels, write_sizes
 from pohl.errors import DesignError
-from pohl.gallery import block_layout
 from pohl.render import load_sizes, render
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -12,16 +12,15 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import write_sizes
+from conftest import block_layout, write_sizes
 from pohl.errors import DesignError
 from pohl.render import device_size, load_sizes, render
 from pohl.tech import default_tech
 
 ROOT = Path(__file__).resolve().parents[1]
 OTA = ROOT / "blocks" / "ota"
-sys.path.insert(0, str(OTA))
 
-import layout as ota_layout  # noqa: E402
+ota_layout = block_layout("ota")
 
 PMOS_GROUPS = ["mirror", "pcmfb", "pbias"]
 RING = "ota_ring_mirror"

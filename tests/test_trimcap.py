@@ -9,9 +9,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import region, write_sizes
+from conftest import block_layout, region, write_sizes
 from pohl.errors import DesignError
-from pohl.gallery import block_layout
 from pohl.render import load_sizes, render
 from sizing.corners import header, load_corners, spiceinit
 

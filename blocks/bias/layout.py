@@ -169,6 +169,19 @@ def build_groups(layout, tech, sizes):
             for name, (tap, builder) in BUILDERS.items()}
 
 
+# groups drawn alone as gallery cells, by gallery cell name
+GALLERY_CELLS = {
+    "gallery_mos_stack_bias_pair":    "pair",
+    "gallery_mos_stack_bias_mirror":  "mirror",
+    "gallery_mos_stack_bias_out":     "out",
+    "gallery_mos_stack_bias_control": "control",
+}
+
+
+def gallery_cells(tech, sizes):
+    return {name: gallery.group_cell(*BUILDERS[group], tech, sizes) for name, group in GALLERY_CELLS.items()}
+
+
 def resistor(layout, tech, sizes):
     """The resistor's gallery cell as a child, with its own ring, as a group
     whose pins are its a end on vdd and its b end on pr."""

@@ -12,6 +12,7 @@ from pohl.assemble import (count, even, NEAR, WIDE, Group, Router, alternate, bl
                            command, islands, join, label_ports, nearest_pin, ring_size, row, settle,
                            tie_supplies, write_block)
 from pohl.errors import DesignError  # noqa: E402
+from pohl.gallery import group_cell  # noqa: E402
 from pohl.mos import geometry, mos_row, mos_stack  # noqa: E402
 from pohl.render import group_entry  # noqa: E402
 
@@ -221,6 +222,24 @@ BUILDERS = {
 def build_groups(layout, tech, sizes):
     return {name: Group(name, tap, "vdd" if tap == "ntap" else "vss", builder(layout, tech, sizes))
             for name, (tap, builder) in BUILDERS.items()}
+
+
+# groups drawn alone as gallery cells, by gallery cell name
+GALLERY_CELLS = {
+    "gallery_mos_stack_mirror_node": "mirror",
+    "gallery_mos_stack_input_pair":  "input",
+    "gallery_mos_row_ncascode":      "ncas_a",
+    "gallery_mos_stack_steer":       "steer",
+    "gallery_mos_stack_bias":        "bias",
+    "gallery_mos_row_cmfb_pair":     "cmfb",
+    "gallery_mos_stack_cmfb_load":   "pcmfb",
+    "gallery_mos_stack_pbias":       "pbias",
+    "gallery_mos_stack_nbias":       "nbias",
+}
+
+
+def gallery_cells(tech, sizes):
+    return {name: group_cell(*BUILDERS[group], tech, sizes) for name, group in GALLERY_CELLS.items()}
 
 
 # -----------------------------------------------------------------------------

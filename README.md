@@ -19,13 +19,15 @@ resistors and the reset switches laid out as one cell, in
 `blocks/integrator/`, with its trim-code table and calibration routine. The
 fourth is `bias`, the constant-gm reference that feeds the four
 integrators' `ibias`, with its start-up and power-down, in `blocks/bias/`.
+The fifth is `integrator_quad`, the four integrators and the bias block laid
+out as one cell with their distribution wiring, in `blocks/integrator_quad/`.
 
 ## 1 Set-up
 
 Two commands do all of the set-up on a fresh machine, from the project's root:
 
     make          # makes the Python environment where it is missing, then builds every layout and netlist into build/
-    make test     # builds, then runs the unit tests and the short sizing, agreement and RC checks
+    make test     # builds, then runs the unit tests, the matching check and the short sizing, agreement and RC checks
 
 `make` picks its Python as listed below and prints it once at its start.
 
@@ -52,6 +54,7 @@ What each target needs beyond that Python is listed below.
 | `make test` | the above, `pytest`, `scipy`, `ngspice` and `signoff` on `PATH` |
 | `make size`, `make size-check`, `python -m sizing.bias` | `scipy` and `ngspice` |
 | `make agreement`, `make wiring`, `make rc-check`, `make trim-table`, `make coefficients`, `make phase-study`, `make startup` | `ngspice` and `signoff` |
+| `make kit-lvs` | the kit's KLayout LVS deck under `PDK_ROOT`, run by `PYTHON_EXE` |
 
 A bad size or a kit root without the kit ends in one line that names the
 file, the group, the key and the rule, and leaves no output behind. A
@@ -111,6 +114,20 @@ loop coefficients at every corner from the last sign-off run, and
 block is sized by `python -m sizing.bias`, and `make startup` writes its
 start-up waveform at the cold corner.
 
+`make matching` (part of `make test`) runs the matching check,
+`python -m pohl.matching --every CELLS`, on every built block. It reads each
+GDS with its rendered netlist and fails, naming the cell and the array, where
+a matched row lacks a dummy at an end, where a dummy's gate is not on the
+rail that holds it off, or where a matched group lacks its guard ring.
+`make missing-dummy` deletes one dummy finger from the OTA's built GDS. The
+`missing_dummy` fault of sign-off does so in a copy of the project and must
+fail the check there.
+`make kit-lvs` writes the schematic of `integrator_quad` as CDL
+(`python -m pohl.cdl`) and runs the kit's own LVS deck on it; it is run
+outside CI. The gallery of primitives is built by
+`python -m pohl.gallery build --block LAYOUT SIZES`, which draws a block's
+`gallery_cells` without loading the block's layout module into the gallery.
+
 The OTA is sized by `make size`, a differential evolution over batch ngspice
 runs of the project's benches at the six corners, on the schematic with the
 wiring capacitance of the last extraction (`blocks/ota/wiring.csv`, written by
@@ -124,13 +141,14 @@ The folders are listed below.
 
 | Path | Contents |
 |---|---|
-| `pohl/` | the library: kit rules, primitives, routing helpers, gallery, renderer |
+| `pohl/` | the library: kit rules, primitives, grid router, gallery, renderer, matching check, CDL writer |
 | `blocks/ota/` | OTA topology (SPICE), `sizes.toml`, wiring table and layout generator |
 | `blocks/trimcap/` | trim array topology, `sizes.toml` and layout generator |
 | `blocks/integrator/` | integrator topology, `sizes.toml`, layout generator, trim-code table and its generator, RC check, loop coefficient table and its generator |
 | `blocks/bias/` | bias reference topology, `sizes.toml` and layout generator |
+| `blocks/integrator_quad/` | four-integrator cell topology, `sizes.toml` and layout generator |
 | `sizing/` | batch ngspice sizing of the OTA, wiring table, agreement check, report; C0 and unit of the trim arrays from the code ladder |
-| `benches/` | ngspice benches (`ac`, `slew`, `swing`, `op`, `cmloop`, `switch`, `codecap`, `loopgain`, `reset`, `transfer`, `trim`, `ladder`, `biasout`, `supply`), their control scripts, the AC set-up of the RC benches and the bias block's include |
+| `benches/` | ngspice benches (`ac`, `slew`, `swing`, `op`, `cmloop`, `switch`, `codecap`, `loopgain`, `reset`, `transfer`, `trim`, `ladder`, `biasout`, `supply`, `quadsupply`), their control scripts, the AC set-up of the RC benches and the bias block's include |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `tests/` | pytest tests, own inputs in `cases/`, planted faults in `faults/` |
-| `doc/` | OTA, trim array, integrator and bias datasheets and the design review table |
+| `doc/` | OTA, trim array, integrator, bias and four-integrator datasheets, the design review table and the generators of their tables |
