@@ -30,7 +30,7 @@ BIAS_VIEWS       := $(BUILD)/netlist/bias.spice $(BUILD)/gds/bias.gds
 QUAD_VIEWS       := $(BUILD)/netlist/integrator_quad.spice $(BUILD)/gds/integrator_quad.gds
 TRIM_SCRIPT      := $(BUILD)/trim/table.ctl
 
-.PHONY: all gallery ota trimcap integrator bias integrator_quad matching missing-dummy kit-lvs startup trim-script trim-table rc-check coefficients phase-study test clean missing-guard-ring doc characterise wiring agreement size size-check
+.PHONY: all gallery ota trimcap integrator bias integrator_quad matching missing-dummy kit-lvs startup trim-script trim-table rc-check coefficients phase-study loop-study loop-design chain-probe test clean missing-guard-ring doc characterise wiring agreement size size-check
 
 all: gallery ota trimcap integrator bias integrator_quad trim-script
 
@@ -199,6 +199,21 @@ missing-dummy: | $(ENVIRONMENT)
 doc: | $(ENVIRONMENT)
 	$(PYTHON) doc/figures.py
 	$(PYTHON) doc/shared_code.py
+
+# The loop study reads the loop bench of the last sign-off run; the NTF
+# and the loop's rates are generated once and committed.
+loop-study: | $(ENVIRONMENT)
+	$(PYTHON) doc/loop_study.py
+
+$(BUILD)/extracted/integrator_quad.spice: $(QUAD_VIEWS)
+	signoff extract signoff/integrator.toml integrator_quad
+
+chain-probe: $(BUILD)/extracted/integrator_quad.spice | $(ENVIRONMENT)
+	$(PYTHON) doc/chain_probe.py
+
+loop-design: | $(ENVIRONMENT)
+	$(PYTHON) -m loop.ntf
+	$(PYTHON) -m loop.design
 
 # gm/Id and fT of the lv devices, for the characterisation report
 characterise: | $(ENVIRONMENT)

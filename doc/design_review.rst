@@ -411,10 +411,11 @@ section 4.
      - The loop carries each integrator's measured phase and the
        comparator's half-period delay, compensates the excess delay and is
        simulated for stability at every corner.
-     - Later step (the behavioural loop); pending row
-       ``pohl:stretch:sqnr``. The ``trim`` bench prints each corner's
-       phase lag at 10 MHz and 30 MHz and the OTA's unity gain in place,
-       and ``make coefficients`` commits them for the loop.
+     - The ``loop`` bench of the sign-off run at the commit of the
+       modulator study (``doc/loop.rst``): it measures each extracted
+       integrator's RC, gain and excess delay at every corner, carries
+       them with the comparator's half-period delay and the direct path
+       into the loop, and judges stretch row ``sqnr`` at every corner.
 
 One case of finding 27 did not hold when it was run. The finding put the
 input strings' share of the lag at 0.1 deg and the rest in the OTA's
@@ -504,3 +505,40 @@ bench a code taken from one integrator puts another one up to 6.0 % off
 (``doc/shared_code.py``, four-integrator datasheet, section 2). No bench
 yet calibrates the four together, which stays open as pending row
 ``pohl:miss:shared_code``.
+
+
+11 Findings of the Behavioural Modulator
+========================================
+
+Four findings came up while the ``loop`` bench was built. The figures are
+from the runs named in the modulator study and below.
+
+The integrator's excess phase is not a pole. In the extracted transfer the
+lag beyond 90 deg grows almost in proportion to frequency while the
+magnitude stays close to 1/(2 pi f RC), which a single OTA pole cannot give
+at once; a fit of that model, tried first and not kept, missed the transfer
+by about a quarter. The loop carries the lag as a delay of about 0.6 of a
+clock period in every integrator, and the ``loop`` bench prints how far its
+fit misses (``fit1_error_pct`` to ``fit4_error_pct``, modulator study,
+section 4).
+
+At ``heavy`` the integrator's output common mode follows its input common
+mode. With the four integrators of the cell chained input to output
+(``make chain-probe``, ``doc/chain_probe.rst``), the outputs sit at 0.570 V,
+0.540 V, 0.486 V and 0.149 V, so the last OTA has lost its output range;
+at the other corners they stay within 0.567 V to 0.644 V. The loop bench
+holds every input's common mode at ``vcm``, as the loop's DAC resistors will
+hold the summing nodes, and the weakness stays open as pending row
+``pohl:miss:chain_common_mode`` until the DAC of the next release shows the
+summing nodes' real common mode.
+
+The full scale is 45.3 mV differential. Integrator 1's 50 kohm and 5 ns fix
+its input and DAC rates at 0.625 per clock period, about 28 times what the
+NTF asks of a unit state, so its output carries about 5.3 times the full
+scale. The 0.6 V input range of the modulator paper would need 3.2 V at
+that output.
+
+Matching the DAC and direct rates alone to the NTF with the measured delays
+in the loop lowers the peak SQNR by about 10 dB at every corner (modulator
+study, section 4), because each integrator's delay lies inside the loop
+filter. The committed rates are those of the ideal loop.

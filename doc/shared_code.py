@@ -4,16 +4,14 @@
 
 import itertools
 import re
-import subprocess
 import sys
-from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "blocks" / "integrator"))
 
-from figures import rst_table  # noqa: E402
+from figures import provenance, rst_table  # noqa: E402
 from trim_table import TableError, lookup, read_ladder, read_table  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "integrator"
@@ -158,11 +156,7 @@ def main(argv):
     except (SampleError, TableError) as error:
         print(f"shared_code: {error}", file=sys.stderr)
         return 1
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    values = run / "spec" / "values.csv"
-    stamp = (datetime.fromtimestamp(values.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-             if values.is_file() else "time unknown")
+    commit, stamp = provenance(run)
     text = report(samples, rows, ladder, commit, stamp)
     (ROOT / "doc" / "shared_code.rst").write_text(text)
     print(text)

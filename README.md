@@ -21,6 +21,8 @@ fourth is `bias`, the constant-gm reference that feeds the four
 integrators' `ibias`, with its start-up and power-down, in `blocks/bias/`.
 The fifth is `integrator_quad`, the four integrators and the bias block laid
 out as one cell with their distribution wiring, in `blocks/integrator_quad/`.
+The behavioural fourth-order modulator in `loop/` runs on the four extracted
+integrators of that cell at every corner and gives the SQNR of the release.
 
 ## 1 Set-up
 
@@ -51,10 +53,12 @@ What each target needs beyond that Python is listed below.
 | Target | Needs |
 |---|---|
 | `make`, `make doc` | `klayout` and `numpy` in Python, `PDK_ROOT` |
-| `make test` | the above, `pytest`, `scipy`, `ngspice` and `signoff` on `PATH` |
+| `make test` | the above, `pytest`, `scipy`, `pydsm`, `ngspice` and `signoff` on `PATH` |
 | `make size`, `make size-check`, `python -m sizing.bias` | `scipy` and `ngspice` |
 | `make agreement`, `make wiring`, `make rc-check`, `make trim-table`, `make coefficients`, `make phase-study`, `make startup` | `ngspice` and `signoff` |
 | `make kit-lvs` | the kit's KLayout LVS deck under `PDK_ROOT`, run by `PYTHON_EXE` |
+| `make loop-design` | `pydsm` |
+| `make loop-study` | `scipy` and `matplotlib`, and a sign-off run with the `loop` bench |
 
 A bad size or a kit root without the kit ends in one line that names the
 file, the group, the key and the rule, and leaves no output behind. A
@@ -128,6 +132,15 @@ outside CI. The gallery of primitives is built by
 `python -m pohl.gallery build --block LAYOUT SIZES`, which draws a block's
 `gallery_cells` without loading the block's layout module into the gallery.
 
+The NTF of the behavioural modulator is synthesised by pydsm
+(`synthesizeNTF`, a package of the test extras, which is built from source
+against CBLAS, so `.ci/run` installs `libopenblas-dev` where it is missing).
+`make loop-design` writes it to `loop/ntf.csv` and the loop's scaled rates
+and full scale to `loop/design.csv`; both are committed, and the `loop`
+bench reads them without pydsm. The unit tests compare the ideal loop's
+SQNR with pydsm's own simulation of the same NTF. `make loop-study` writes
+the study of `doc/loop.rst` from the last sign-off run.
+
 The OTA is sized by `make size`, a differential evolution over batch ngspice
 runs of the project's benches at the six corners, on the schematic with the
 wiring capacitance of the last extraction (`blocks/ota/wiring.csv`, written by
@@ -147,8 +160,9 @@ The folders are listed below.
 | `blocks/integrator/` | integrator topology, `sizes.toml`, layout generator, trim-code table and its generator, RC check, loop coefficient table and its generator |
 | `blocks/bias/` | bias reference topology, `sizes.toml` and layout generator |
 | `blocks/integrator_quad/` | four-integrator cell topology, `sizes.toml` and layout generator |
+| `loop/` | behavioural modulator: NTF, loop filter, exact discrete-time simulation, spectrum, the `loop` bench |
 | `sizing/` | batch ngspice sizing of the OTA, wiring table, agreement check, report; C0 and unit of the trim arrays from the code ladder |
 | `benches/` | ngspice benches (`ac`, `slew`, `swing`, `op`, `cmloop`, `switch`, `codecap`, `loopgain`, `reset`, `transfer`, `trim`, `ladder`, `biasout`, `supply`, `quadsupply`), their control scripts, the AC set-up of the RC benches and the bias block's include |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `tests/` | pytest tests, own inputs in `cases/`, planted faults in `faults/` |
-| `doc/` | OTA, trim array, integrator, bias and four-integrator datasheets, the design review table and the generators of their tables |
+| `doc/` | OTA, trim array, integrator, bias and four-integrator datasheets, the modulator study, the design review table and the generators of their tables |
