@@ -92,9 +92,8 @@ all four is looked up from the mean of their ratios, as the four-integrator
 datasheet describes. A second sweep at that code gives each integrator's
 transfer, to which the RC, gain and delay are fitted. A DC sweep of the last
 integrator with the input strings of the DC-transfer row as loads gives the
-swing. Its reach agrees with the ``transfer`` bench within 1 mV at every
-corner, and integrator 1's RC at code 3 lies within 0.6 % of the ``trim``
-bench's at ``typical``.
+swing. Section 4 sets that reach against the ``transfer`` bench's and
+integrator 1's RC at code 3 against the ``trim`` bench's, at every corner.
 
 Integrators 2 to 4 of the loop are not drawn yet. Each of them is therefore
 the first integrator's OTA and array, and the bench moves its RC, leak and
@@ -131,20 +130,30 @@ last sign-off run.
 5 Swing and Levers
 ==================
 
-The loop needs about 0.21 V to 0.31 V at the integrator outputs at its peak
-level, against a reach of 0.56 V to 0.84 V, so no corner clips there. With
-the full scale of 0.6 V that the modulator paper's input range implies, the
-same loop would need about 13 times as much, far beyond any integrator
-output. The full scale is set by integrator 1's 50 kohm and 5 ns: a larger
-full scale needs a larger input resistor in proportion or a larger
-integrating capacitor.
+The row is met at every corner, by 0.97 dB at ``heavy`` and by up to
+2.15 dB at ``typical``. The peak SQNR of one tone spreads by a few tenths of
+a dB with the tone's bin, which is about the size of the smallest margin.
 
-Of the levers of the architecture, the gain moves the row most. Within the
-18 % of current that the supply row leaves, the gain rises by about that
-share and the SQNR by about 1 dB at the corner of the least SQNR, at no area.
-Shorter delay, which less capacitance on the outputs would give, moves it by
-less than the spread of the figure itself. Matching only the DAC and direct
-rates to the NTF with the measured delays in the loop lowers the SQNR by
-about 10 dB at every corner, because the delay of every integrator lies
-inside the loop filter, not only at its end. A loop that compensates it
-must also move the inter-stage and resonator rates.
+At its peak level the loop needs 0.21 V to 0.31 V at the integrator outputs,
+against a reach of 0.56 V to 0.84 V, so no corner clips there, and the
+loop overloads between -1 dBFS and +3 dBFS. With the full scale of 0.6 V
+that the modulator paper's input range implies, the same loop would need
+about 13 times as much, far beyond any integrator output. The full scale is
+set by integrator 1's 50 kohm and 5 ns: a larger full scale needs a larger
+input resistor in proportion or a larger integrating capacitor.
+
+In-band the spectrum is flat: the leak fills the notches of the NTF's zeros,
+and the gain sweep shows the SQNR rising from 42 dB at a gain of 50 to
+46 dB at 100. Of the levers of the architecture, the gain therefore moves
+the row most. More OTA current raises it, but only by the 18 % that the
+supply row leaves at ``hot``, which gives about 1 dB at ``heavy`` for about
+16 uA more per integrator at ``typical`` and no new devices. The loop's own
+resistors move it at no current: integrators 2 and 3 carry gains of 32 to 54
+because they drive 102 kohm with the resonator and 61.6 kohm, and larger
+resistors from the next integrators' inputs would lighten those loads at the
+cost of resistor area. Shorter delay, which less capacitance on the outputs
+would give, moves the SQNR by less than its own spread. Matching only the
+DAC and direct rates to the NTF with the measured delays in the loop lowers
+it by about 10 dB at every corner, because every integrator's delay lies
+inside the loop filter; a loop that compensates it must also move the
+inter-stage and resonator rates.
