@@ -499,12 +499,11 @@ where a matched group lacks its guard ring. The ``missing_dummy`` fault
 deletes one dummy finger of the OTA's mirror-node row and is caught by it.
 
 One trim code serves the four integrators only if it is looked up from the
-mean of their four ratios. Over the 40 mismatch samples of the ``trim``
-bench a code taken from one integrator puts another one up to 6.0 % off
-5 ns, and the mean of four keeps every member within 3.2 %
-(``doc/shared_code.py``, four-integrator datasheet, section 2). No bench
-yet calibrates the four together, which stays open as pending row
-``pohl:miss:shared_code``.
+mean of their four ratios, not from one integrator. The estimate behind
+this uses 40 single-integrator samples of the ``trim`` bench and
+understates the worst integrator of the cell (four-integrator datasheet,
+section 2). No bench yet calibrates the four together, which stays open as
+pending row ``pohl:miss:shared_code``.
 
 
 11 Findings of the Behavioural Modulator
